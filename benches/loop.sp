@@ -1,0 +1,69 @@
+* replica bias loop gain, broken at the replica load gate line
+.include cells/scl_buf.sp
+.include cells/replica_bias.sp
+
+* supply and bias
+vext VEXT 0 {vdd}
+lsup VEXT VSUP 1n
+rsup VSUP VDD 0.5
+vss VSS 0 0
+ibias VDD IBIAS 20u
+
+* middle code, 3'b100
+vcode2 TRIM2D 0 {vdd}
+vcode1 TRIM1D 0 0
+vcode0 TRIM0D 0 0
+rtrim2 TRIM2D TRIM2 1k
+rtrim1 TRIM1D TRIM1 1k
+rtrim0 TRIM0D TRIM0 1k
+
+xbias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS replica_bias
+xdrvdiode IDRV IDRV VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
+* replica on the broken line
+* VPR takes its DC from VP through the inductor and the stimulus through the capacitor.
+xrep VDD VSS REPH REP VPR VN VDD VSS scl_buf
+lbreak VP VPR 1e9
+cbreak VPR VINJ 1
+vinj VINJ 0 dc 0 ac 1
+
+* other loads on VP
+vsclhi VDD SCLHI 0
+vscllo VDD SCLLO 0.3
+xdelay1 SCLHI SCLLO D1P D1N VP VN VDD VSS scl_buf
+xdelay2 SCLHI SCLLO D2P D2N VP VN VDD VSS scl_buf
+xdelay3 SCLHI SCLLO D3P D3N VP VN VDD VSS scl_buf
+xdelay4 SCLHI SCLLO D4P D4N VP VN VDD VSS scl_buf
+xdelay5 SCLHI SCLLO D5P D5N VP VN VDD VSS scl_buf
+xgate SCLHI SCLLO GP GN VP VNF VDD VSS scl_buf
+xdrive1 SCLHI SCLLO R1P R1N VP VN VDD VSS scl_buf
+xdrive2 SCLHI SCLLO R2P R2N VP VN VDD VSS scl_buf
+
+.control
+set num_threads=1
+op
+let vp_v = v(VP)
+let swing_mv = 1000*(v(VDD) - v(REP))
+let swing_ref_mv = 1000*(v(VDD) - v(xbias.SREF))
+echo "vp_v = $&vp_v"
+echo "swing_mv = $&swing_mv"
+echo "swing_ref_mv = $&swing_ref_mv"
+
+* T is positive real at low frequency, so the phase margin is 180 + angle(T)
+ac dec 20 1k 10G
+let loopgain = -v(VP)/v(VPR)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac dc_gain_db find gain_db at=1e3
+meas ac ugf_hz when gain_db=0
+meas ac phase_ugf_deg find phase_deg at=ugf_hz
+let phase_margin_deg_meas = 180 + phase_ugf_deg
+let ugf_mhz_meas = ugf_hz/1e6
+echo "phase_margin_deg_meas = $&phase_margin_deg_meas"
+echo "ugf_mhz_meas = $&ugf_mhz_meas"
+
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat loopgain
+.endc
+.end

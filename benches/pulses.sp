@@ -1,0 +1,18 @@
+* Falspur pulses: four triggers at one code, for the trim search and mismatch
+.include benches/fixture.inc
+
+vsup vext 0 {vdd}
+ibias vext IBIAS 20u
+vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(trigsrc) v(padp) v(padn)
+tran 2p 85n
+let vdiff = v(padp) - v(padn)
+set wr_vecnames
+set wr_singlescale
+option numdgt=7
+wrdata width.dat v(trigsrc) vdiff
+.endc

@@ -1,0 +1,23 @@
+* Falspur core: input gate, delay line, replica, NAND and bias
+.subckt core A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD VSS
+
+* input gate
+xin A AB D DB VNF VDD VSS ingate
+
+* delay line, five stages
+* The last stage is read crossed, so L is the delayed inverse of D.
+xs1 D DB N1P N1N VP VN VDD VSS scl_buf
+xs2 N1P N1N N2P N2N VP VN VDD VSS scl_buf
+xs3 N2P N2N N3P N3N VP VN VDD VSS scl_buf
+xs4 N3P N3N N4P N4N VP VN VDD VSS scl_buf
+xs5 N4P N4N LB L VP VN VDD VSS scl_buf
+
+* NAND
+xnand L LB D DB Y YB VP VN VDD VSS scl_nand
+
+* replica, input held fully switched
+xrep VDD VSS REPH REP VP VN VDD VSS scl_buf
+
+* bias, trim and swing loop
+xbias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS replica_bias
+.ends core

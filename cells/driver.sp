@@ -1,0 +1,47 @@
+* Output driver: SCL pre-stages and a 5 mA pair into the AC-coupled pads
+.subckt driver Y YB PADP PADN VP VN IDRV VDD VSS
+
+* first pre-stage, 2.5x a delay stage
+xa1 B1B Y TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xa2 B1 YB TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xal1 B1B VP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=5
+xal2 B1 VP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=5
+* 37 fingers of 1.01 um give 2.50x the 15-finger stage tail, which 38 unit fingers would miss by 1%.
+xat TA VN VSS VSS sg13_lv_nmos w=37.5u l=0.5u ng=37
+
+* second pre-stage, 6x a delay stage
+xb1 B2B B1 TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
+xb2 B2 B1B TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
+xbl1 B2B VP VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=12
+xbl2 B2 VP VDD VDD sg13_lv_pmos w=16.8u l=0.13u ng=12
+xbt TB VN VSS VSS sg13_lv_nmos w=90u l=0.5u ng=90
+
+* output pair, 2.5x the second pre-stage pair
+* B2 follows Y and drives the PADP side, so the pads rise while Y is low.
+xo1 DP B2 TO VSS sg13_lv_nmos w=120u l=0.13u ng=24
+xo2 DN B2B TO VSS sg13_lv_nmos w=120u l=0.13u ng=24
+
+* tail mirror, 100 fingers of the IDRV diode
+xod IDRV IDRV VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1
+xot TO IDRV VSS VSS sg13_lv_nmos w=500u l=0.5u ng=100
+
+* 50 ohm pull-ups, 1 mA/um when on
+xrp DP VDD VSS rsil w=5u l=34.55u b=0
+xrn DN VDD VSS rsil w=5u l=34.55u b=0
+
+* coupling, 3 x 6.67 pF a side
+xcp1 PADP DP cap_cmim w=66.6u l=66.6u
+xcp2 PADP DP cap_cmim w=66.6u l=66.6u
+xcp3 PADP DP cap_cmim w=66.6u l=66.6u
+xcn1 PADN DN cap_cmim w=66.6u l=66.6u
+xcn2 PADN DN cap_cmim w=66.6u l=66.6u
+xcn3 PADN DN cap_cmim w=66.6u l=66.6u
+
+* estimated wire load
+cw1 B1 VSS 5f
+cw2 B1B VSS 5f
+cw3 B2 VSS 20f
+cw4 B2B VSS 20f
+cw5 DP VSS 20f
+cw6 DN VSS 20f
+.ends driver

@@ -1,0 +1,17 @@
+* Falspur impulse generator
+.subckt falspur TRIG IBIAS TRIM2 TRIM1 TRIM0 PADP PADN VDD VSS
+
+xs2d TRIG A AB VDD VSS s2d
+xcore A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD VSS core
+xdrv Y YB PADP PADN VP VN IDRV VDD VSS driver
+
+* supply decap, 8 x 8.4 pF
+xd1 VDD VSS cap_cmim w=75u l=75u
+xd2 VDD VSS cap_cmim w=75u l=75u
+xd3 VDD VSS cap_cmim w=75u l=75u
+xd4 VDD VSS cap_cmim w=75u l=75u
+xd5 VDD VSS cap_cmim w=75u l=75u
+xd6 VDD VSS cap_cmim w=75u l=75u
+xd7 VDD VSS cap_cmim w=75u l=75u
+xd8 VDD VSS cap_cmim w=75u l=75u
+.ends falspur

@@ -1,0 +1,68 @@
+* Replica bias: trimmed and fixed tail gate lines, load gate line and driver current
+.subckt replica_bias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS
+
+* reference diode
+* 16 units of 0.75u/12u at 1.25 uA, long for 0.4% copies
+xref IBIAS IBIAS VSS VSS sg13_lv_nmos w=12u l=12u ng=16
+
+* trim array
+* 12 units, always on
+xu12 DU12 IBIAS VSS VSS sg13_lv_nmos w=9u l=12u ng=12
+* on switch, same drop as the trimmed units
+xs12 TSUM VDD DU12 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* 1 unit, TRIM0
+xu1 DU1 IBIAS VSS VSS sg13_lv_nmos w=0.75u l=12u ng=1
+xs1 TSUM TRIM0 DU1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 2 units, TRIM1
+xu2 DU2 IBIAS VSS VSS sg13_lv_nmos w=1.5u l=12u ng=2
+xs2 TSUM TRIM1 DU2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 4 units, TRIM2
+xu4 DU4 IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=4
+xs4 TSUM TRIM2 DU4 VSS sg13_lv_nmos w=2u l=0.13u ng=2
+
+* trimmed tail line
+* 1:1 turn-round, 15 to 23.75 uA
+xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
+xpvn VN TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
+* 2 tail fingers, a 15-finger tail carries 7.5x
+xdvn VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xcvn VN VSS cap_cmim w=30u l=30u
+
+* fixed lines
+* 8 units, 10 uA into two PMOS units of 5 uA
+xufix PFIX IBIAS VSS VSS sg13_lv_nmos w=6u l=12u ng=8
+xpfix PFIX PFIX VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+* 4 PMOS units, 20 uA into the VNF diode of 2 tail fingers
+xpvnf VNF PFIX VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+xdvnf VNF VNF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xcvnf VNF VSS cap_cmim w=30u l=30u
+* 10 PMOS units, 50 uA out
+xpdrv IDRV PFIX VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+
+* swing reference
+* 16 units, 20 uA copy
+xuref SREF IBIAS VSS VSS sg13_lv_nmos w=12u l=12u ng=16
+* 14.6 kohm, 301 mV at tt, 226 um2 for 0.1%
+xrsw VDD SREF VSS rppd w=2u l=113u b=0
+* Tie the reference to VDD above a few MHz, so that the input pair cannot couple the
+* loop signal from REP onto it through the common source node.
+xcsref SREF VDD cap_cmim w=25u l=25u
+
+* OTA
+* 20 units, 25 uA
+xtail CT IBIAS VSS VSS sg13_lv_nmos w=15u l=12u ng=20
+* weak inversion, 24 um2 each for 0.38% of the swing
+xin1 D1 REP CT VSS sg13_lv_nmos w=24u l=1u ng=6
+xin2 D2 SREF CT VSS sg13_lv_nmos w=24u l=1u ng=6
+xp1 D1 D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+xp3 VP D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+xp2 D2 D2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+xp4 D3 D2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+* weak inversion, so that xn4 stays near saturation with VP down to 0.12 V
+xn3 D3 D3 VSS VSS sg13_lv_nmos w=24u l=1.5u ng=8
+xn4 VP D3 VSS VSS sg13_lv_nmos w=24u l=1.5u ng=8
+
+* dominant pole, 7.35 pF, tail slews it at 3.1 V/us with the +10% cap corner
+* To VDD, so that the load VSG holds under supply ripple.
+xcvp VP VDD cap_cmim w=70u l=70u
+.ends replica_bias

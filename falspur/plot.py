@@ -1,0 +1,58 @@
+"""Plot of one pulse of a train run: python3 -m falspur.plot TRAIN.dat OUT.png."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import waves
+from .errors import MeasureError
+from .pulses import measure_pulse, rising_edges
+
+
+def plot(source, target):
+    data = waves.read(source, ["v(trigsrc)", "vdiff"])
+    t = data["time"]
+    trigger = data["v(trigsrc)"]
+    edges = rising_edges(t, trigger, np.max(trigger) / 2)
+    if edges.size < 2:
+        raise MeasureError(f"{source}: needs at least two rising trigger edges")
+
+    # last pulse of the train
+    edge = edges[-1]
+    pulse = measure_pulse(t, data["vdiff"], edge)
+    window = (t >= edge - 0.5e-9) & (t <= edge + 2.0e-9)
+    shown = (t[window] - edge) * 1e9
+
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.plot(shown, data["vdiff"][window] * 1e3, color="tab:blue", label="v(PADP) - v(PADN)")
+    scale = 1e3 * pulse.peak_mv / 1e3 / np.max(trigger)
+    axis.plot(shown, trigger[window] * scale, color="tab:gray", linestyle="--", label="trigger, scaled")
+    axis.set_xlabel("time after trigger edge (ns)")
+    axis.set_ylabel("mV")
+    axis.set_title(f"width {pulse.width_ps:.0f} ps, peak {pulse.peak_mv:.0f} mV", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) != 2:
+        print("error: usage: python3 -m falspur.plot TRAIN.dat OUT.png", file=sys.stderr)
+        return 1
+    try:
+        plot(*args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

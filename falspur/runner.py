@@ -1,0 +1,149 @@
+"""Command benches: decks on the sign-off header, the trim search and the mismatch pair."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import benches
+from .errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_PS = 250.0
+MIDDLE_CODE = 4
+CODES = range(8)
+
+
+class Setup:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasureError("not set: " + ", ".join(missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist, self.folder):
+            if not path.exists():
+                raise MeasureError(f"{path} does not exist")
+
+
+def simulate(setup, body, output, code, tag, header=None):
+    """Run one deck built from a bench body and return the path of its wrdata file."""
+    folder = setup.folder
+    result = folder / output
+    kept = folder / f"{Path(output).stem}_{tag}.dat"
+    for path in (result, kept):
+        path.unlink(missing_ok=True)
+
+    deck = folder / f"{tag}.sp"
+    deck.write_text(
+        f"* Falspur {Path(body).stem} at code {code}\n"
+        f".include {header or setup.header}\n"
+        f".include {setup.netlist}\n"
+        f".param code={code}\n"
+        f".include {ROOT / body}\n"
+        ".end\n")
+    log = folder / f"{tag}.log"
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
+
+    # ngspice can exit 0 after a failed analysis, so the log is read as well
+    text = log.read_text(errors="replace")
+    if status != 0 or "fatal" in text.lower() or "simulation interrupted" in text.lower():
+        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    if not result.exists():
+        raise MeasureError(f"{deck} wrote no {output}, see {log}")
+    result.rename(kept)
+    return kept
+
+
+def width_at(setup, code, tag=None, header=None):
+    path = simulate(setup, "benches/pulses.sp", "width.dat", code, tag or f"code{code}", header)
+    return dict(benches.width(path))
+
+
+def search(setup):
+    """Binary search of the 3-bit code for the width nearest the target.
+
+    The width falls as the code rises, so each step halves the codes left."""
+    measured = {MIDDLE_CODE: width_at(setup, MIDDLE_CODE)}
+    low, high = min(CODES), max(CODES)
+    code = MIDDLE_CODE
+    step = 2
+    while step >= 1:
+        if measured[code]["width_ps"] > TARGET_PS:
+            code = min(code + step, high)
+        else:
+            code = max(code - step, low)
+        if code not in measured:
+            measured[code] = width_at(setup, code)
+        step //= 2
+    if code == low + 1 and measured[code]["width_ps"] < TARGET_PS and low not in measured:
+        measured[low] = width_at(setup, low)
+    best = min(measured, key=lambda key: (abs(measured[key]["width_ps"] - TARGET_PS), key))
+    return best, measured
+
+
+def trim(setup):
+    best, measured = search(setup)
+    return [
+        ("width_ps", measured[best]["width_ps"]),
+        ("code", best),
+        ("peak_mv", measured[best]["peak_mv"]),
+        ("width_mid_ps", measured[MIDDLE_CODE]["width_ps"]),
+    ]
+
+
+def nominal_header(setup):
+    """The sample's header with every mismatch library section swapped for its nominal one."""
+    lines = setup.header.read_text().splitlines()
+    swapped = [line.replace("_mismatch", "") if line.lower().startswith(".lib") else line
+               for line in lines]
+    if swapped == lines:
+        raise MeasureError(f"{setup.header} selects no mismatch section")
+    path = setup.folder / "header_nominal.spice"
+    path.write_text("\n".join(swapped) + "\n")
+    return path
+
+
+def mismatch(setup):
+    sample = width_at(setup, MIDDLE_CODE, "sample")
+    nominal = width_at(setup, MIDDLE_CODE, "nominal", nominal_header(setup))
+    return [
+        ("shift_ps", abs(sample["width_ps"] - nominal["width_ps"])),
+        ("width_ps", sample["width_ps"]),
+        ("width_nominal_ps", nominal["width_ps"]),
+    ]
+
+
+def trained(bench):
+    def run(setup):
+        best, _ = search(setup)
+        path = simulate(setup, f"benches/{bench}.sp", f"{bench}.dat", best, bench)
+        return [("code", best)] + getattr(benches, bench)(path)
+    return run
+
+
+RUNS = {"trim": trim, "mismatch": mismatch, "train": trained("train"),
+        "ripple": trained("ripple")}
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) != 1 or args[0] not in RUNS:
+        print(f"error: usage: python3 -m falspur.runner {{{','.join(RUNS)}}}", file=sys.stderr)
+        return 1
+    try:
+        figures = RUNS[args[0]](Setup())
+    except MeasureError as error:
+        print("error: " + " ".join(str(error).split()), file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+# Replica bias
+
+The replica bias block (`cells/replica_bias.sp`) sets every current and the load gate line of the SCL stages. A 20 uA input current feeds an NMOS reference diode, and long-channel copies of that diode make all the other currents. The trimmed copy sets the VN line for the stage tails, a fixed copy sets VNF for the input gate, and a third copy sources the 50 uA IDRV current into the driver. The loop part compares the low output of a fully switched replica stage (REP) with VDD minus 20 uA through a 14.6 kohm resistor, and a single-stage current-mirror OTA drives the PMOS load gates (VP) until the two agree. The replica itself is an `scl_buf` instance in `core`, not part of this block.
+
+## Ports
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| IBIAS | in | 20 uA sourced into the reference diode, about 0.54 V at tt |
+| TRIM2, TRIM1, TRIM0 | in | CMOS trim code, TRIM2 the MSB, 3'b100 is the middle code. Gates only |
+| REP | in | low output of the replica stage, the non-inverting OTA input |
+| VP | out | load gate line, OTA output, decoupled to VDD |
+| VN | out | trimmed tail gate line, 15 fingers carry 7.5 uA x (12 + code) |
+| VNF | out | fixed tail gate line, 7.5 uA per finger at every code |
+| IDRV | out | 50 uA sourced into the driver mirror diode |
+| VDD, VSS | supply | |
+
+## How it works
+
+The reference diode is 16 units of 0.75u/12u, so one unit carries 1.25 uA. The trim array has 12 units that are always on and 1, 2 and 4 units switched by TRIM0 to TRIM2 through NMOS switches in their drains. The 12 fixed units get a switch with its gate at VDD, so that every unit sees the same drain drop. The sum, 15 to 23.75 uA, is turned round by a 1:1 PMOS mirror into a diode of 2 tail fingers on VN. A 15-finger tail therefore carries 7.5 times the sum, which is 112.5, 150 and 178 uA at codes 0, 4 and 7.
+
+The fixed lines take 8 units (10 uA) into a PMOS diode of two 5 uA units. Four PMOS units feed the 2-finger VNF diode with 20 uA, and ten units give IDRV. Note that the input gate tail has 30 fingers, so it carries 300 uA from VNF.
+
+The swing reference is a 16-unit copy of the reference diode (20 uA) pulling SREF down through an rppd resistor from VDD. SREF has 0.94 pF to VDD. Without it the 15 kohm node is soft enough that the input pair couples the loop signal from REP onto SREF through the common source node, which cost 7 degrees of phase margin at ss_cold.
+
+The OTA has an NMOS pair in weak inversion, PMOS diode loads mirrored 1:1 to the output and to an NMOS mirror, and a 25 uA tail from 20 units of the reference. A low REP pulls VP down, which makes the loads stronger and raises REP again. The sign was checked by simulation, and the loop gain T = -v(VP)/v(VPR) is positive real at low frequency. The dominant pole is the 7.35 pF decap from VP to VDD. We put it to VDD so that the load source-gate voltage holds under supply ripple faster than the loop. At power-up VP starts at VDD and the tail slews it down at 3.4 V/us (3.1 V/us with the +10% cap corner).
+
+## Sizes
+
+| Part | Devices | Reason |
+|------|---------|--------|
+| Reference diode | 12u/12u ng=16 | 16 units, long so that 16-unit copies match to 0.3% |
+| Trim units | 0.75u/12u per unit, 12 + 1 + 2 + 4 | one finger of the diode each |
+| Trim switches | 0.13u long, width in proportion to the units | equal drop on every unit |
+| Trim turn-round | 2 x 16u/2u ng=8 PMOS | 1:1, leaves 0.41 V on the units at ss_cold, 1.06 V |
+| VN and VNF diodes | 2u/0.5u ng=2 | exact 2 of the 15 tail fingers |
+| Swing copy | 12u/12u ng=16 | 16 units, 20 uA |
+| Swing resistor | rppd 2u x 113u | 14.6 kohm, 301 mV at tt with the copy current |
+| OTA tail | 15u/12u ng=20 | 20 units, 25 uA |
+| Input pair | 24u/1u ng=6 | weak inversion, 1.13 mV (0.38% of the swing) sigma |
+| PMOS mirrors | 8u/0.5u ng=4 | short, their node poles set the phase margin |
+| NMOS mirror | 24u/1.5u ng=8 | weak inversion, xn4 must work with VP at 0.1 V |
+| Decaps | VP 70u x 70u to VDD, SREF 25u x 25u to VDD, VN and VNF 30u x 30u to VSS | 7.35, 0.94 and 1.35 pF |
+
+The block draws 143 uA at tt and code 4, and 155 uA at most (ff_cold, 1.32 V, code 7). Both figures leave out IDRV and the 20 uA IBIAS input.
+
+## Results
+
+Every figure below was simulated with the current `scl_buf` (pair 16u/0.13u ng=8, loads 2.8u/0.13u ng=2). An earlier 3.5 um load gave about 55 mV higher VP at tt, and the earlier 8 um pair gave 2 to 3% less replica tail current.
+
+### Loop gain
+
+`benches/loop.sp` breaks the loop at the replica load gate. The replica VP pin sits on VPR, which takes its DC from VP through 1e9 H and the AC stimulus through 1 F. Eight more `scl_buf` copies load VP, and the supply comes through 1 nH and 0.5 ohm. The deck prints `phase_margin_deg_meas`, `ugf_mhz_meas`, `dc_gain_db`, `vp_v`, `swing_mv` and `swing_ref_mv`, and writes `loop.dat`. It was run with plain ngspice at every corner, and through `signoff sim` in a scratch copy of the project with the same figures.
+
+| Corner | VDD | Code | Phase margin | UGF | DC loop gain | VP | Swing | Reference |
+|--------|-----|------|--------------|-----|--------------|----|-------|-----------|
+| tt | 1.20 V | 4 | 81.5 deg | 12.3 MHz | 35.3 dB | 0.315 V | 299.4 mV | 301.0 mV |
+| ss_hot | 1.08 V | 4 | 82.4 deg | 10.3 MHz | 32.8 dB | 0.157 V | 335.4 mV | 329.0 mV |
+| ff_cold | 1.32 V | 4 | 79.3 deg | 17.4 MHz | 37.4 dB | 0.480 V | 267.3 mV | 274.2 mV |
+| ss_cold | 1.08 V | 4 | 75.9 deg | 20.9 MHz | 39.6 dB | 0.159 V | 332.2 mV | 324.6 mV |
+| tt | 1.20 V | 0 | 76.7 deg | 16.9 MHz | 38.6 dB | 0.380 V | 296.8 mV | 301.0 mV |
+| tt | 1.20 V | 7 | 83.8 deg | 9.9 MHz | 33.1 dB | 0.269 V | 301.3 mV | 301.0 mV |
+| ss_cold | 1.06 V | 0 | 68.2 deg | 27.5 MHz | 42.5 dB | 0.197 V | 330.2 mV | 324.1 mV |
+| ss_cold | 1.06 V | 7 | 79.4 deg | 17.3 MHz | 35.8 dB | 0.104 V | 334.2 mV | 324.1 mV |
+| ss_hot | 1.06 V | 0 | 77.2 deg | 14.2 MHz | 37.5 dB | 0.207 V | 332.2 mV | 328.6 mV |
+| ss_hot | 1.06 V | 7 | 88.7 deg | 8.1 MHz | 20.4 dB | 0.095 V | 342.4 mV | 328.5 mV |
+| ff_cold | 1.32 V | 0 | 74.2 deg | 23.4 MHz | 40.6 dB | 0.539 V | 265.6 mV | 274.2 mV |
+| ff_cold | 1.32 V | 7 | 81.7 deg | 14.2 MHz | 35.4 dB | 0.438 V | 268.6 mV | 274.2 mV |
+
+The lowest phase margin is 68 degrees, at ss_cold and code 0, where the replica gain and the pair gm/I are both highest.
+
+### Operating points
+
+The replica tail current was measured through its own supply branch, with IDRV loaded by a 2u/0.5u ng=2 diode.
+
+| Figure | tt, 1.20 V | ss_cold, 1.06 V, code 7 |
+|--------|------------|-------------------------|
+| VP | 0.316 V (code 4) | 0.105 V |
+| Swing | 299.3 mV (code 4) | 334.2 mV (reference 324.1 mV) |
+| Replica tail, code 0 | 122.7 uA | 104.6 uA |
+| Replica tail, code 4 | 159.0 uA | 137.0 uA |
+| Replica tail, code 7 | 185.8 uA | 161.0 uA |
+| OTA tail VDS | 0.566 V | 0.338 V |
+| Input pair VGS | 0.335 V | 0.387 V |
+| Input pair VDS | 0.149 V | 0.181 V |
+| IDRV | 51.1 uA | 48.9 uA |
+
+In the whole chip at ss_cold, 1.06 V and code 7, the OTA tail keeps 88 mV and the pair 65 mV above VDSAT.
+
+### Start-up
+
+The start-up run has the block and a replica, with the supply (through 1 nH and 0.5 ohm) and IBIAS ramping from 0 in 1 us, simulated for 3 us. The settling time is taken from the supply reaching 90% to the swing staying within 5% of its final value. The final swing is 332 mV at ss_cold because of the resistor corner.
+
+| Corner | Settling after 90% supply | Final swing |
+|--------|---------------------------|-------------|
+| ss_cold, 1.08 V | 77 ns | 332.2 mV |
+| ff_cold, 1.32 V | 82 ns | 267.3 mV |
+| tt, 1.20 V | 82 ns | 299.3 mV |
+
+The loop follows the slow ramp, so there is almost nothing left to slew at 90%. With a 50 ns ramp at ss_cold the swing settles 343 ns after 90%, which is the slew of VP from VDD.
+
+### Mismatch
+
+Twenty fixed-seed samples of the block and a replica with the kit mismatch models at tt gave these sigmas.
+
+| Figure | Mean | Sigma |
+|--------|------|-------|
+| Swing | 299.7 mV | 2.64 mV (0.88%) |
+| Reference (resistor and copy) | 301.1 mV | 0.99 mV (0.33%) |
+| OTA offset, REP - SREF | 1.5 mV | 2.51 mV (0.84% of 300 mV) |
+| Replica tail | 158.4 uA | 4.7 uA (3.0%) |
+| IDRV | 50.9 uA | 0.47 uA (0.9%) |
+
+The pair alone accounts for 1.13 mV of the OTA offset. The rest comes from the short PMOS mirrors and the NMOS mirror, whose mismatch is referred to the input by the ratio of their gm/I to that of the pair. The tail sigma is mostly the 1 um2 VN diode and is common to every stage, so the trim takes it out.
+
+## Design problems met
+
+The first OTA, with a 12u/3u pair in moderate inversion and 0.5 to 1 um mirrors, had an open-loop gain of about 17, so the swing was 3 to 6% above the reference at the ss corners. Longer NMOS mirrors (2 to 8 um) raised the loop gain only from 39 to 45 dB and cost 11 to 15 degrees of phase margin. The cause is the NMOS output device, whose Early voltage at 0.15 to 0.5 V VDS is only 1.5 to 5 V in this kit even at 4 to 16 um length. Cascoding the PMOS side added only 13% of gain, so it was left out. We moved the pair into weak inversion for the highest gm/I and kept the mirrors short.
+
+With 2 um PMOS mirrors the phase margin fell to 47 degrees at ss_cold. The mirror node poles were near 50 to 100 MHz, against a unity-gain frequency of 20 MHz. The PMOS mirrors went back to 8u/0.5u.
+
+A 40 um2 input pair loaded REP enough to put the replica pole near 110 MHz in the loop, instead of about 1 GHz for the replica alone. The pair was cut to 24 um2, still 0.38% of the swing, and the margin at ss_cold, code 0 rose from 60 to 67 degrees.
+
+SREF without a decap let the pair couple REP onto the reference, and the loop lost 3 degrees at tt and 7 at ss_cold. The 0.94 pF to VDD fixed it.
+
+The 20 uA swing copy runs with 0.9 V on its drain against 0.54 V on the diode, and carries 20.6 uA. The resistor was shortened from 115 um to 113 um, so that the reference is 301 mV at tt.
+
+A 75u x 75u VP decap gave only 2.7 V/us of slew at the +10% cap corner. It is now 70u x 70u, which gives 3.1 V/us there.
+
+## Open problems
+
+The replica tail current follows the VDS of the 0.5 um tail, which is the stage common source node, not the 0.46 to 0.55 V of the VN diode. At tt the tails run 4 to 9% high, and at ss_cold, 1.06 V, they run 7 to 10% low (161 uA at code 7 instead of 178 uA). A longer tail in `scl_buf`, or a VN reference regulated to the common source voltage, would fix it. The trim range is shifted by the same amount.
+
+The OTA gain limits the static swing accuracy. The swing differs from the reference by up to 3.1% at ss_cold and ff_cold, where VP is far from the NMOS mirror voltage, and by 4.2% at ss_hot, 1.06 V, code 7. There VP is 0.095 V and xn4 leaves saturation. The error is systematic and smaller than the resistor corner spread, so the trim covers it.
+
+The OTA offset sigma is 0.84% of the swing, because the mirrors add to the 0.38% of the pair. Halving it would need about twice the OTA current and VP decap.
