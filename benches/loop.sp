@@ -22,7 +22,8 @@ xdrvdiode IDRV IDRV VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 
 * replica on the broken line
 * VPR takes its DC from VP through the inductor and the stimulus through the capacitor.
-xrep VDD VSS REPH REP VPR VN VDD VSS scl_buf
+xrep1 VDD VSS REPH1 REP VPR VN VDD VSS scl_buf
+xrep2 VDD VSS REPH2 REP VPR VN VDD VSS scl_buf
 lbreak VP VPR 1e9
 cbreak VPR VINJ 1
 vinj VINJ 0 dc 0 ac 1

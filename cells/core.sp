@@ -16,7 +16,9 @@ xs5 N4P N4N LB L VP VN VDD VSS scl_buf
 xnand L LB D DB Y YB VP VN VDD VSS scl_nand
 
 * replica, input held fully switched
-xrep VDD VSS REPH REP VP VN VDD VSS scl_buf
+* Two copies share REP, so the loop holds the mean of two loads and two tails.
+xrep1 VDD VSS REPH1 REP VP VN VDD VSS scl_buf
+xrep2 VDD VSS REPH2 REP VP VN VDD VSS scl_buf
 
 * bias, trim and swing loop
 xbias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS replica_bias

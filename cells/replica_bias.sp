@@ -21,11 +21,12 @@ xu4 DU4 IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=4
 xs4 TSUM TRIM2 DU4 VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * trimmed tail line
-* 1:1 turn-round, 15 to 23.75 uA
+* 1:2 turn-round, 30 to 47.5 uA
 xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
-xpvn VN TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
-* 2 tail fingers, a 15-finger tail carries 7.5x
-xdvn VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xpvn VN TSUM VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+* 4 tail fingers, a 15-finger tail carries 3.75x
+* Its area sets the common error of every tail, so it is four fingers and not one.
+xdvn VN VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xcvn VN VSS cap_cmim w=30u l=30u
 
 * fixed lines
@@ -54,10 +55,10 @@ xtail CT IBIAS VSS VSS sg13_lv_nmos w=15u l=12u ng=20
 * weak inversion, 24 um2 each for 0.38% of the swing
 xin1 D1 REP CT VSS sg13_lv_nmos w=24u l=1u ng=6
 xin2 D2 SREF CT VSS sg13_lv_nmos w=24u l=1u ng=6
-xp1 D1 D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-xp3 VP D1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-xp2 D2 D2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-xp4 D3 D2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+xp1 D1 D1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+xp3 VP D1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+xp2 D2 D2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+xp4 D3 D2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
 * weak inversion, so that xn4 stays near saturation with VP down to 0.12 V
 xn3 D3 D3 VSS VSS sg13_lv_nmos w=24u l=1.5u ng=8
 xn4 VP D3 VSS VSS sg13_lv_nmos w=24u l=1.5u ng=8

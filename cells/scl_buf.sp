@@ -8,12 +8,13 @@ xm1 OUTN INP CS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xm2 OUTP INN CS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 * triode loads on VP
-* Reaches 300 mV at 178 uA with VP near 0.1 V at ss_cold and 1.06 V, code 7.
-xl1 OUTN VP VDD VDD sg13_lv_pmos w=2.8u l=0.13u ng=2
-xl2 OUTP VP VDD VDD sg13_lv_pmos w=2.8u l=0.13u ng=2
+* Long channel: at 0.13 um the width and length mismatch of the loads moved each
+* stage low level by 9 mV (sigma), at 0.26 um by 5 mV.
+xl1 OUTN VP VDD VDD sg13_lv_pmos w=4.4u l=0.26u ng=4
+xl2 OUTP VP VDD VDD sg13_lv_pmos w=4.4u l=0.26u ng=4
 
 * tail, 15 units of the VN reference
-xt CS VN VSS VSS sg13_lv_nmos w=15u l=0.5u ng=15
+xt CS VN VSS VSS sg13_lv_nmos w=30u l=1u ng=15
 
 * estimated wire load
 cw1 OUTP VSS 4f

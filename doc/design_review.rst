@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit by reading and hand calculation, and a second
+reading of the plan added two cases. Each row below gives the failing case, its severity, the
+fix in the circuit or the bench, and the test or run that covers it. Figures quoted here come
+from the runs named in the last column, whose records are in the notes under ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - PMOS loads on VP in the input gate lose VS of gate drive, so the gate runs far below
+       its tail current, VS collapses and D swings about 1 V with a slow edge.
+     - high
+     - rppd loads and an rppd shift resistor with a fixed tail. In simulation the first cut
+       (150 uA, 2 kohm) still gave D a 10-90% rise near 260 ps, so the gate now runs at
+       300 uA with 1 kohm loads (VS 0.23 V, swing 0.3 V).
+     - Input gate run in ``doc/notes/core.md`` (D levels and slope at tt), headroom bench at
+       every corner.
+   * - DR2
+     - The NAND cannot drive the driver's first stage fast enough, so the pulse shrinks and
+       no code reaches the width.
+     - high
+     - Two buffers of 2.5x and 6x before the output pair. The first train still read 174 ps
+       and 129 mV at tt, so the NAND now runs at 2.5x a stage (fan-out of one into the first
+       buffer) and the delay stages use 16 um pairs.
+     - Pulse-shape runs in ``doc/notes/core.md``, trim bench at every corner.
+   * - DR3
+     - At ss_cold with rppd at wcs, code 7 and the ripple trough, the NAND and stage 1 tails
+       and the OTA tail run out of VDS.
+     - medium
+     - VS of 0.23 V, wide NAND lower pair and stage pairs, OTA pair in weak inversion.
+     - Project row ``headroom`` (least VDS - VDSAT of every conducting tail and pair, at
+       code 7 and 20 mV below each corner supply).
+   * - DR4
+     - With the loads at the triode edge, a load threshold moves its stage's low level many
+       times over, so the replica no longer holds the other stages.
+     - high
+     - OTA output reaching 0.1 V, loads sized so that the gain from VP to the low level is
+       near 3 at tt.
+     - ``levels`` bench at every corner, and a 20-seed run of it (``make levels``).
+   * - DR5
+     - A width sigma of 5 ps makes 20 fixed seeds fail the mismatch row about one time in 19.
+     - medium
+     - Sigma budget of 4 ps, pairs and loads treated as the matching-critical devices.
+     - Row ``width_mismatch`` (20 seeds), ``make mismatch100`` for the sigma.
+   * - DR6
+     - The flat pulse top lets an argmax move 10 to 17 ps with no ripple at all.
+     - high
+     - Peak time from a parabola over the points within 5% of the peak, reltol 1e-4.
+     - Project row ``delay_floor`` (train.delay_pp_ps below 1 ps), measurement tests.
+   * - DR7
+     - As first wired the pulse was negative and the script would have measured the coupling
+       rebound.
+     - medium
+     - The driver takes Y and YB crossed. The script takes the signed extremum and fails
+       unless it is positive and at least 75 mV.
+     - Measurement tests for inverted, flat, small, merged and missing pulses.
+   * - DR8
+     - 100 ohm across AC-coupled pads leaves both pads without a DC path.
+     - low
+     - Each pad is loaded with 50 ohm and 200 fF to VSS in every bench.
+     - Operating point of every bench, trim.peak_mv.
+   * - DR9
+     - VP starts at VDD and a weak OTA slews it too slowly for the start-up row.
+     - medium
+     - OTA tail over the VP decap of 3.4 V/us.
+     - Row ``startup`` at every corner, planted fault ``ota_tail_tenth``.
+   * - DR10
+     - A start-up run with the trigger running would be the longest bench of all.
+     - medium
+     - The start-up bench holds the trigger low and runs 3 us.
+     - CPU time of each bench at ss_cold in ``doc/notes/cpu-time.md``.
+   * - R2.1
+     - The ripple and supply rows were judged at the middle code, while the trimmed part may
+       use code 0 (wider pulse, larger ripple shift) or code 7 (least headroom).
+     - medium
+     - The train and ripple benches run the trim search first and are judged at the code
+       it selects.
+     - Rows ``ripple_delay``, ``supply_disturbance``, ``function`` (each bench prints its
+       code).
+   * - R2.2
+     - The headroom operating point with the trigger low leaves the stacked NAND path without
+       current, so its margin says nothing about the lower pair or the upper pair.
+     - medium
+     - The headroom bench takes one operating point with the trigger low and one with it
+       high, and the row is the lesser.
+     - Row ``headroom``. At ss_cold the trigger-high point is the lower (11 mV against 44 mV,
+       run recorded in ``doc/notes/core.md``).
