@@ -7,14 +7,14 @@ xa2 B1 YB TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xal1 B1B VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
 xal2 B1 VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
 * 37 fingers of 1.01 um give 2.50x the 15-finger stage tail, which 38 unit fingers would miss by 1%.
-xat TA VN VSS VSS sg13_lv_nmos w=75u l=1u ng=37
+xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
 
 * second pre-stage, 6x a delay stage
 xb1 B2B B1 TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
 xb2 B2 B1B TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
 xbl1 B2B VP VDD VDD sg13_lv_pmos w=26.4u l=0.26u ng=24
 xbl2 B2 VP VDD VDD sg13_lv_pmos w=26.4u l=0.26u ng=24
-xbt TB VN VSS VSS sg13_lv_nmos w=180u l=1u ng=90
+xbt TB VN VSS VSS sg13_lv_nmos w=270u l=1u ng=90
 
 * output pair, 2.5x the second pre-stage pair
 * B2 follows Y and drives the PADP side, so the pads rise while Y is low.

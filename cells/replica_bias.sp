@@ -21,12 +21,12 @@ xu4 DU4 IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=4
 xs4 TSUM TRIM2 DU4 VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * trimmed tail line
-* 1:2 turn-round, 30 to 47.5 uA
+* 1:7.5 turn-round, 112 to 178 uA
 xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
-xpvn VN TSUM VDD VDD sg13_lv_pmos w=32u l=2u ng=16
-* 4 tail fingers, a 15-finger tail carries 3.75x
-* Its area sets the common error of every tail, so it is four fingers and not one.
-xdvn VN VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+xpvn VN TSUM VDD VDD sg13_lv_pmos w=120u l=2u ng=60
+* a whole tail, 15 fingers, so every tail carries the diode current
+* Its area sets the common error of every tail: four fingers gave 1.9% sigma, fifteen give 1.1%.
+xdvn VN VN VSS VSS sg13_lv_nmos w=45u l=1u ng=15
 xcvn VN VSS cap_cmim w=30u l=30u
 
 * fixed lines

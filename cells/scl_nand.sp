@@ -16,7 +16,7 @@ xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=24
 
 * tail, 37 units of the VN reference
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
-xt CS VN VSS VSS sg13_lv_nmos w=75u l=1u ng=37
+xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
 
 * estimated wire load
 cw1 Y VSS 5f

@@ -72,7 +72,7 @@ from the runs named in the last column, whose records are in the notes under ``d
      - VP starts at VDD and a weak OTA slews it too slowly for the start-up row.
      - medium
      - OTA tail over the VP decap of 3.4 V/us.
-     - Row ``startup`` at every corner, planted fault ``ota_tail_tenth``.
+     - Row ``startup`` at every corner, planted fault ``ota_tail_short``.
    * - DR10
      - A start-up run with the trigger running would be the longest bench of all.
      - medium
