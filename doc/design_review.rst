@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before the first circuit by reading and hand calculation, and a second
 reading of the plan added two cases. Each row below gives the failing case, its severity, the
 fix in the circuit or the bench, and the test or run that covers it. Figures quoted here come
-from the runs named in the last column, whose records are in the notes under ``doc/notes``.
+from the runs named in the last column, whose records are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ from the runs named in the last column, whose records are in the notes under ``d
      - rppd loads and an rppd shift resistor with a fixed tail. In simulation the first cut
        (150 uA, 2 kohm) still gave D a 10-90% rise near 260 ps, so the gate now runs at
        300 uA with 1 kohm loads (VS 0.23 V, swing 0.3 V).
-     - Input gate run in ``doc/notes/core.md`` (D levels and slope at tt), headroom bench at
-       every corner.
+     - Input gate run at tt and ss_cold, codes 0 and 7 (core notes, Design review runs),
+       headroom bench at every corner.
    * - DR2
      - The NAND cannot drive the driver's first stage fast enough, so the pulse shrinks and
        no code reaches the width.
@@ -31,7 +31,9 @@ from the runs named in the last column, whose records are in the notes under ``d
      - Two buffers of 2.5x and 6x before the output pair. The first train still read 174 ps
        and 129 mV at tt, so the NAND now runs at 2.5x a stage (fan-out of one into the first
        buffer) and the delay stages use 16 um pairs.
-     - Pulse-shape runs in ``doc/notes/core.md``, trim bench at every corner.
+     - Pulse-shape runs (core notes, Pulse width and amplitude), trim bench at every corner.
+       The NAND output edge into the first buffer is still about 200 ps, not 100 ps (core
+       notes, Design review runs), and stays open on the pending list.
    * - DR3
      - At ss_cold with rppd at wcs, code 7 and the ripple trough, the NAND and stage 1 tails
        and the OTA tail run out of VDS.
@@ -45,12 +47,14 @@ from the runs named in the last column, whose records are in the notes under ``d
      - high
      - OTA output reaching 0.1 V, loads sized so that the gain from VP to the low level is
        near 3 at tt.
-     - ``levels`` bench at every corner, and a 20-seed run of it (``make levels``).
+     - ``levels`` bench, run for 20 seeds at tt (``make levels``): the sigma of the worst
+       stage offset fell from 9.4 mV to 4.6 mV with longer loads (mismatch notes).
    * - DR5
      - A width sigma of 5 ps makes 20 fixed seeds fail the mismatch row about one time in 19.
      - medium
      - Sigma budget of 4 ps, pairs and loads treated as the matching-critical devices.
-     - Row ``width_mismatch`` (20 seeds), ``make mismatch100`` for the sigma.
+     - Row ``width_mismatch`` (20 seeds), ``make mismatch100`` for the sigma. The row reads
+       17.4 ps after four attempts (mismatch notes) and stays open.
    * - DR6
      - The flat pulse top lets an argmax move 10 to 17 ps with no ripple at all.
      - high
@@ -77,7 +81,7 @@ from the runs named in the last column, whose records are in the notes under ``d
      - A start-up run with the trigger running would be the longest bench of all.
      - medium
      - The start-up bench holds the trigger low and runs 3 us.
-     - CPU time of each bench at ss_cold in ``doc/notes/cpu-time.md``.
+     - CPU time of each bench at ss_cold (bench notes, CPU time).
    * - R2.1
      - The ripple and supply rows were judged at the middle code, while the trimmed part may
        use code 0 (wider pulse, larger ripple shift) or code 7 (least headroom).
@@ -85,12 +89,14 @@ from the runs named in the last column, whose records are in the notes under ``d
      - The train and ripple benches run the trim search first and are judged at the code
        it selects.
      - Rows ``ripple_delay``, ``supply_disturbance``, ``function`` (each bench prints its
-       code).
+       code). With the trimmed codes the ripple row reads 11.3 ps at ss_cold (code 4), above
+       the 10 ps, and stays open on the pending list.
    * - R2.2
      - The headroom operating point with the trigger low leaves the stacked NAND path without
        current, so its margin says nothing about the lower pair or the upper pair.
      - medium
      - The headroom bench takes one operating point with the trigger low and one with it
        high, and the row is the lesser.
-     - Row ``headroom``. At ss_cold the trigger-high point is the lower (11 mV against 44 mV,
-       run recorded in ``doc/notes/core.md``).
+     - Row ``headroom``. In the first cut at ss_cold the trigger-high point was the lower
+       (11 mV against 44 mV), and at ss_hot and tt it put the NAND lower pair in triode, which
+       led to equal NAND pairs (core notes, Headroom).

@@ -21,10 +21,26 @@ TRIM[2:0] ----^      ^--- replica scl_buf, OTA
 ## Results
 
 Schematic transistors with estimated wire loads, from the whole sign-off run
-(`signoff run signoff/falspur.toml`, its `spec/table.md`). The worst corner is given for each
+(`signoff run signoff/falspur.toml`, its `spec/table.md`), on the cells as committed. The worst corner is given for each
 row. Rows not met stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| row | requirement | worst | at | status |
+|---|---|---|---|---|
+| pulse_width (after trim) | 220 to 280 ps | 254.9 ps | ss_cold | met |
+| width_mismatch (20 seeds) | at most 15 ps | 17.4 ps | tt, sample 9 | missed, pending |
+| peak_amplitude | at least 150 mV | 163.3 mV | ff_cold | met |
+| supply_disturbance | at most 8 mV | 1.14 mV | ff_cold | met |
+| ripple_delay | at most 10 ps | 11.3 ps | ss_cold | missed, pending |
+| power | at most 16 mW at tt | 10.3 mW | tt | met |
+| phase_margin | at least 55 deg | 76.1 deg | ss_cold | met |
+| function_typical | 16 pulses at tt | 16 | tt | met |
+| function | 16 pulses | 16 | every corner | met |
+| startup | at most 1000 ns | 74.4 ns | ff_cold | met |
+| model_agreement | at most 10% | not measured | | model not built, pending |
+| width_untrimmed (stretch) | 200 to 300 ps | 222.6 ps | ff_cold | met |
+| bandwidth (stretch) | at least 2.5 GHz | not measured | | model not built |
+| delay_floor (project) | at most 1 ps | 0.013 ps | ss_hot | met |
+| headroom (project) | at least 0 mV | 8.3 mV | ss_hot | met |
 
 ## Commands
 
@@ -34,7 +50,7 @@ RESULTS_TABLE
 | `make test` | installs the Python packages, runs the measurement tests (pytest), prints `signoff/pending` and runs `signoff run signoff/falspur.toml` |
 
 `make test` is what CI runs (`.ci/run`, which also installs the system packages). A whole run
-took CI_TIME on 8 cores.
+took about 8 minutes of wall time (58 CPU minutes) on 8 cores, of which the sign-off run is nearly all.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, the IHP SG13G2 kit under
 `PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Its last line is the verdict,

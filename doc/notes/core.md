@@ -34,10 +34,15 @@ so Y never reached its low level before L fell. Short four-trigger runs at tt ga
 | NAND at 2.5x, 12 um stage pairs | 214 | 192 |
 | NAND at 2.5x, 16 um stage pairs | 247 | 204 |
 
-The NAND now runs at 375 uA, so Y sees a fan-out of one into the first buffer, and the stage
-pairs are 16 um, which lengthens the line and keeps stage 1 out of triode. The last row at the
-other corners, middle code: 266 ps and 189 mV at ss_cold, 224 ps and 171 mV at ff_cold, 275 ps
-and 226 mV at ss_hot.
+The NAND now runs at 375 uA, so Y sees a fan-out of one into the first buffer. The last row at
+the other corners, middle code: 266 ps and 189 mV at ss_cold, 224 ps and 171 mV at ff_cold,
+275 ps and 226 mV at ss_hot.
+
+The longer loads that the mismatch row needed (4.4/0.26 um, see the mismatch notes) added channel
+capacitance to every node, and the middle-code width rose to 284 ps at tt and 314 ps at ss_hot.
+The whole run then missed the width row at ss_hot (280.5 ps at code 7). With 12 um stage pairs
+the same four-trigger run gives 250 ps at tt and 273 ps at ss_hot, and 10 um pairs gave 236 and
+256 ps. We kept 12 um, which leaves stage 1 its headroom.
 
 ## Stage 1 and the NAND tail current
 
@@ -50,6 +55,43 @@ longer channel or a replica biased at stage 1's common source would remove it.
 
 ## Headroom
 
-The headroom bench at ss_cold (1.06 V, code 7, rppd wcs) gives 44 mV of least margin with the
-trigger low and 11 mV with it high, where the NAND lower D device is the least. Every other tail
-and pair has at least 44 mV.
+The first headroom bench at ss_cold (1.06 V, code 7, rppd wcs) gave 44 mV of least margin with
+the trigger low and 11 mV with it high, where the NAND lower D device was the least. The whole
+run then showed the same device in triode at ss_hot (-15.7 mV) and tt (-7 mV), and the input gate
+pair at ff_cold. The lower pair keeps VS less the difference of the two pair VGS as its VDS, so a
+lower pair twice as wide as the upper one throws part of VS away. Both NAND pairs are now 48 um.
+The input gate pair is driven at CMOS levels and works as a switch, so it is left out of the
+bench. The OTA input pair then sat at the edge at ss_hot (-0.6 mV), and its PMOS mirrors were
+doubled in width to lower their VSG. With 12 um stage pairs, stage 1 tail reached the edge at
+ss_hot (-0.08 mV), and every VN tail was widened by half (45/1 um a delay stage) to lower VDSAT.
+
+## Design review runs
+
+The input gate and NAND checks were run on the whole circuit for four triggers, with the fixture
+of the benches, at tt and ss_cold and at codes 0 and 7 (scratch runs of the cells of this
+commit). The levels are operating-point values with the trigger low. Rise times are 10-90% of
+the differential transition after the last trigger edge, taken from a 2 ps grid, and they include
+the slow settling of the last 10%.
+
+| corner, code | input gate tail (uA) | VS (V) | D high, low (V) | D - DB rise (ps) | YB - Y rise in the pulse (ps) | YB - Y in the pulse (mV) |
+|---|---|---|---|---|---|---|
+| tt, 0 | 295 | 0.224 | 0.972, 0.663 | 266 | 224 | 441 |
+| tt, 7 | 295 | 0.224 | 0.972, 0.663 | 276 | 180 | 462 |
+| ss_cold, 0 | 252 | 0.208 | 0.868, 0.581 | 288 | 240 | 439 |
+| ss_cold, 7 | 252 | 0.208 | 0.868, 0.581 | 318 | 202 | 481 |
+
+The input gate holds its levels and VS at both corners, which is the point of its rppd loads. The
+NAND output edge misses the 100 ps that the review asked of Y into the first buffer, by about a
+factor of two. The pulse still reaches 440 to 480 mV of its 2 x 240 mV, and the width and peak
+rows are met at every corner in the whole run, so the edge stays as it is and the check is listed
+as open. The start-up check of the review is the `startup` row, which runs at every corner.
+
+## Ripple
+
+With the trimmed codes the ripple row reads 11.3 ps at ss_cold (code 4) in the whole run, and
+2.7 to 5.1 ps at the other corners. At ss_cold the width itself moves 9.9 ps peak-to-peak under
+the ripple, against 1.7 to 2.1 ps elsewhere. A static check with four-trigger runs at code 4 gave
+257.2 ps at 1.06 V and 252.8 ps at 1.10 V at ss_cold (4.4 ps for 40 mV), and 254.8 and 251.8 ps
+at 1.18 and 1.22 V at tt, so the static supply sensitivity is alike at both corners. The extra
+width movement at ss_cold is therefore dynamic at 47 MHz. Its cause is not located yet, and the
+row stays open.

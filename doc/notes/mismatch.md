@@ -2,13 +2,14 @@
 
 The row holds the width shift of every one of 20 fixed-seed samples against the nominal circuit,
 at the middle code and tt, to 15 ps. Each attempt below is a whole `mismatch` bench run at tt
-(`signoff sim signoff/falspur.toml mismatch --corner tt`, 20 samples) on the commit named.
+(`signoff sim signoff/falspur.toml mismatch --corner tt`, 20 samples) with the cells as described in its row.
 
 | attempt | change | nominal width (ps) | worst shift (ps) | sigma of the shift (ps) | samples over 15 ps |
 |---|---|---|---|---|---|
 | 1 | first cut: 0.5 um tails, one-finger-pair VN diode, one replica, 2.8/0.13 um loads | 247.0 | 52.5 | not printed | 6 |
 | 2 | 1 um tails, four-finger VN diode, two replicas on REP | 261.3 | 28.4 | 7.5 | 5 |
 | 3 | loads 4.4/0.26 um (2.5x and 6x in the NAND and driver) | 283.9 | 20.3 | 5.6 | 2 |
+| 4 | whole-tail VN diode, 45/1 um tails, 12 um stage pairs | 242.6 | 17.4 | 4.4 | 1 |
 
 ## What moves the width
 
@@ -25,3 +26,16 @@ After attempt 3 the largest part is common to every tail. The stage 3 tail curre
 samples has a sigma of 3.2 uA (2%), and the samples with the lowest tail current (154 uA) give the
 widest pulses (293 and 303 ps). This error comes from the chain IBIAS diode, trim units, PMOS
 turn-round and VN diode, and the trim cannot take it out at a fixed code.
+
+## Attempt 4
+
+The VN diode is now a whole tail (15 fingers, 150 uA), the VN tails are 45/1 um a delay stage and
+the stage pairs 12 um. The 20-sample `levels` run gives a tail sigma of 1.86 uA (1.1%, against
+3.1 uA with the four-finger diode) and a VP sigma of 3.6 mV. The mismatch bench gives a worst
+shift of 17.4 ps at sample 9 (nominal 242.6 ps, sigma of the shift 4.4 ps), one sample over.
+
+Sample 9 has stage levels within 10 mV of the replica and a tail current near the mean, yet
+reads 17 ps wide, so its cause is outside the line and the bias. Doubling the width of the input
+gate resistors left it unchanged (17.4 ps). Setting mm_ok to 0 on one block at a time moved the
+width by up to 26 ps, but it also moves every later random draw, so those runs do not separate
+the blocks and are not used. The row stays pending with its figure.

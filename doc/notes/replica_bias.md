@@ -2,6 +2,14 @@
 
 The replica bias block (`cells/replica_bias.sp`) sets every current and the load gate line of the SCL stages. A 20 uA input current feeds an NMOS reference diode, and long-channel copies of that diode make all the other currents. The trimmed copy sets the VN line for the stage tails, a fixed copy sets VNF for the input gate, and a third copy sources the 50 uA IDRV current into the driver. The loop part compares the low output of a fully switched replica stage (REP) with VDD minus 20 uA through a 14.6 kohm resistor, and a single-stage current-mirror OTA drives the PMOS load gates (VP) until the two agree. The replica itself is an `scl_buf` instance in `core`, not part of this block.
 
+## Changes after these runs
+
+The figures below were taken before three later changes. The VN diode is now a whole 15-finger
+tail of 45/1 um, fed with 7.5 times the trim sum through a 1:7.5 PMOS turn-round, because its area
+set the common error of every tail (see the mismatch notes). The OTA PMOS mirrors are 16/0.5 um,
+because the OTA input pair sat at the saturation edge at ss_hot. The core has two replica stages
+on REP. The whole sign-off run covers the block as it is now (`loop` and `startup` rows).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -111,7 +119,7 @@ Twenty fixed-seed samples of the block and a replica with the kit mismatch model
 | Replica tail | 158.4 uA | 4.7 uA (3.0%) |
 | IDRV | 50.9 uA | 0.47 uA (0.9%) |
 
-The pair alone accounts for 1.13 mV of the OTA offset. The rest comes from the short PMOS mirrors and the NMOS mirror, whose mismatch is referred to the input by the ratio of their gm/I to that of the pair. The tail sigma is mostly the 1 um2 VN diode and is common to every stage, so the trim takes it out.
+The pair alone accounts for 1.13 mV of the OTA offset. The rest comes from the short PMOS mirrors and the NMOS mirror, whose mismatch is referred to the input by the ratio of their gm/I to that of the pair. The tail sigma was mostly the 1 um2 VN diode and is common to every stage. The trim could take it out on a real part, but the mismatch row compares each sample with the nominal circuit at the same code, so it counts in full.
 
 ## Design problems met
 
