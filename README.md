@@ -42,6 +42,12 @@ row. Rows not met stand in `signoff/pending` with their reason.
 | delay_floor (project) | at most 1 ps | 0.013 ps | ss_hot | met |
 | headroom (project) | at least 0 mV | 8.3 mV | ss_hot | met |
 
+![Pulse at tt](doc/figures/pulse_tt.png)
+
+The last of 16 pulses of the train bench at tt and the trimmed code (3), from `make run`
+(`signoff sim signoff/falspur.toml train --corner tt` on schematic transistors, then
+`python3 -m falspur.plot`).
+
 ## Commands
 
 | command | what it does |
