@@ -93,5 +93,12 @@ With the trimmed codes the ripple row reads 11.3 ps at ss_cold (code 4) in the w
 the ripple, against 1.7 to 2.1 ps elsewhere. A static check with four-trigger runs at code 4 gave
 257.2 ps at 1.06 V and 252.8 ps at 1.10 V at ss_cold (4.4 ps for 40 mV), and 254.8 and 251.8 ps
 at 1.18 and 1.22 V at tt, so the static supply sensitivity is alike at both corners. The extra
-width movement at ss_cold is therefore dynamic at 47 MHz. Its cause is not located yet, and the
-row stays open.
+width movement at ss_cold is therefore dynamic at 47 MHz.
+
+A scratch ripple run at ss_cold and code 4 with the internal nodes saved shows the replica swing
+moving from 310 to 354 mV with the supply, while VP - VDD holds within 5 mV and VN within 1.4 mV.
+The tail currents hardly move, so the loads must be working near saturation at ss_cold, where the
+PMOS threshold is highest and the swing reference is 324 mV (rppd at wcs). The line delay from D
+to L follows the swing (338 to 351 ps). As a second attempt the loads were widened to 5.6/0.26 um
+so that VP sits lower, but the ripple row then read 13.8 ps at ss_cold (code 5) and the mismatch
+row 18.4 ps, so the change was not kept. The row stays open with its figure of 11.3 ps.

@@ -10,6 +10,7 @@ at the middle code and tt, to 15 ps. Each attempt below is a whole `mismatch` be
 | 2 | 1 um tails, four-finger VN diode, two replicas on REP | 261.3 | 28.4 | 7.5 | 5 |
 | 3 | loads 4.4/0.26 um (2.5x and 6x in the NAND and driver) | 283.9 | 20.3 | 5.6 | 2 |
 | 4 | whole-tail VN diode, 45/1 um tails, 12 um stage pairs | 242.6 | 17.4 | 4.4 | 1 |
+| 5 | attempt 4 with loads of 5.6/0.26 um, not kept | 255.2 | 18.4 | 4.7 | 1 |
 
 ## What moves the width
 
