@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/falspur.toml
 TRAIN := build/signoff/falspur.sim.train/spec/train/tt
 
-.PHONY: all setup run test pytest signoff mismatch100 levels crossings cputime clean
+.PHONY: all setup run test pytest signoff mismatch100 levels startup clean
 
 all: run
 
@@ -16,7 +16,7 @@ build/.setup: requirements.txt
 # The whole circuit at typical: width, peak and power, and a plot of the pulse
 run: setup
 	signoff sim $(CONFIG) train --corner tt
-	$(PYTHON) -m falspur.plot $(TRAIN)/train_train.dat doc/figures/pulse_tt.png
+	$(PYTHON) -m falspur.plot train $(TRAIN)/train_train.dat doc/figures/pulse_tt.png
 
 test: pytest signoff
 
@@ -33,6 +33,11 @@ mismatch100: setup
 
 levels: setup
 	signoff sim $(CONFIG) levels --corner tt --samples 20
+
+# Start-up at the slow cold corner, with a plot of VP
+startup: setup
+	signoff sim $(CONFIG) startup --corner ss_cold
+	$(PYTHON) -m falspur.plot startup build/signoff/falspur.sim.startup/spec/startup/ss_cold/startup.dat doc/figures/startup_ss_cold.png
 
 clean:
 	rm -rf build

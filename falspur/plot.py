@@ -1,4 +1,4 @@
-"""Plot of one pulse of a train run: python3 -m falspur.plot TRAIN.dat OUT.png."""
+"""Plots for the docs: python3 -m falspur.plot [train|startup] FILE.dat OUT.png."""
 
 import sys
 
@@ -41,13 +41,33 @@ def plot(source, target):
     plt.close(figure)
 
 
+def plot_startup(source, target):
+    data = waves.read(source, ["v(vext)", "v(vdd)", "v(rep)", "v(xdut.vp)"])
+    t = data["time"] * 1e6
+
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.plot(t, data["v(vdd)"], color="tab:gray", label="VDD")
+    axis.plot(t, data["v(xdut.vp)"], color="tab:blue", label="VP")
+    axis.plot(t, data["v(vdd)"] - data["v(rep)"], color="tab:orange", label="replica swing")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+PLOTS = {"train": plot, "startup": plot_startup}
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 2:
-        print("error: usage: python3 -m falspur.plot TRAIN.dat OUT.png", file=sys.stderr)
+    if len(args) != 3 or args[0] not in PLOTS:
+        print("error: usage: python3 -m falspur.plot [train|startup] FILE.dat OUT.png", file=sys.stderr)
         return 1
     try:
-        plot(*args)
+        PLOTS[args[0]](*args[1:])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

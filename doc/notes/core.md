@@ -102,3 +102,13 @@ PMOS threshold is highest and the swing reference is 324 mV (rppd at wcs). The l
 to L follows the swing (338 to 351 ps). As a second attempt the loads were widened to 5.6/0.26 um
 so that VP sits lower, but the ripple row then read 13.8 ps at ss_cold (code 5) and the mismatch
 row 18.4 ps, so the change was not kept. The row stays open with its figure of 11.3 ps.
+
+## Start-up
+
+![Start-up at ss_cold](../figures/startup_ss_cold.png)
+
+The plot comes from `make startup` (the `startup` bench at ss_cold, supply and IBIAS ramped from
+zero in 1 us with the trigger held low). VP rises with the supply until the OTA has enough
+current, then slews down to its final 0.17 V as the ramp ends, and the replica swing settles at
+332 mV. The swing stays within 5% of its final value from 72.6 ns after the supply reaches 90%.
+The whole sign-off run gives 63 to 74 ns over the four corners.
