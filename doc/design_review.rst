@@ -54,7 +54,8 @@ from the runs named in the last column, whose records are in the design notes.
      - medium
      - Sigma budget of 4 ps, pairs and loads treated as the matching-critical devices.
      - Row ``width_mismatch`` (20 seeds), ``make mismatch100`` for the sigma. The row reads
-       17.4 ps after four attempts (mismatch notes) and stays open.
+       17.4 ps after five attempts, and 100 seeds give a width sigma of 7.5 ps against the
+       4 ps budget (mismatch notes). The row stays open.
    * - DR6
      - The flat pulse top lets an argmax move 10 to 17 ps with no ripple at all.
      - high

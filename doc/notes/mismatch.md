@@ -40,3 +40,11 @@ reads 17 ps wide, so its cause is outside the line and the bias. Doubling the wi
 gate resistors left it unchanged (17.4 ps). Setting mm_ok to 0 on one block at a time moved the
 width by up to 26 ps, but it also moves every later random draw, so those runs do not separate
 the blocks and are not used. The row stays pending with its figure.
+
+## 100 samples
+
+`make mismatch100` ran the mismatch bench for 100 fixed seeds at tt with the cells of attempt 4.
+The width has a mean of 244.1 ps and a sigma of 7.5 ps, against the 4 ps that the budget allows
+(nominal 242.6 ps). The worst shift of each group of 20 seeds is 17.4, 18.7, 18.6, 14.0 and
+18.3 ps, and 5 of the 100 samples are over 15 ps. The make target exits with an error because the
+row is missed.
