@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit by reading and hand calculation, and a second
-reading of the plan added two cases. Each row below gives the failing case, its severity, the
+The architecture was reviewed before the first circuit by reading and hand calculation, and a second
+reading of the architecture added two cases. Each row below gives the failing case, its severity, the
 fix in the circuit or the bench, and the test or run that covers it. Figures quoted here come
 from the runs named in the last column, whose records are in the design notes.
 
