@@ -1,0 +1,7 @@
+# Test cases
+
+`tran_pulse.dat` and `ac_loopgain.dat` are generated files, written by ngspice from the decks
+beside them (`ngspice -b tran_pulse.sp`, `ngspice -b ac_loopgain.sp`). They keep the exact
+wrdata layout of a transient and of an AC run for the reader's tests. `ac_single_name.dat`
+is `ac_loopgain.dat` with the complex vector named once, and the other files are small garbled
+inputs written for the tests that must fail.
