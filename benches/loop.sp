@@ -1,5 +1,7 @@
 * replica bias loop gain, broken at the replica load gate line
 .include cells/scl_buf.sp
+.include cells/scl_nand.sp
+.include cells/driver.sp
 .include cells/replica_bias.sp
 
 * supply and bias
@@ -18,7 +20,6 @@ rtrim1 TRIM1D TRIM1 1k
 rtrim0 TRIM0D TRIM0 1k
 
 xbias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS replica_bias
-xdrvdiode IDRV IDRV VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 
 * replica on the broken line
 * VPR takes its DC from VP through the inductor and the stimulus through the capacitor.
@@ -28,17 +29,22 @@ lbreak VP VPR 1e9
 cbreak VPR VINJ 1
 vinj VINJ 0 dc 0 ac 1
 
-* other loads on VP
+* other loads on VP, held in one state
+* The delay stages, the NAND and the driver buffers are the real cells, so VP carries the load
+* gates of the whole circuit, and the driver takes IDRV as it does there.
 vsclhi VDD SCLHI 0
 vscllo VDD SCLLO 0.3
+vshifthi VDD SHIFTHI 0.23
+vshiftlo VDD SHIFTLO 0.53
 xdelay1 SCLHI SCLLO D1P D1N VP VN VDD VSS scl_buf
 xdelay2 SCLHI SCLLO D2P D2N VP VN VDD VSS scl_buf
 xdelay3 SCLHI SCLLO D3P D3N VP VN VDD VSS scl_buf
 xdelay4 SCLHI SCLLO D4P D4N VP VN VDD VSS scl_buf
 xdelay5 SCLHI SCLLO D5P D5N VP VN VDD VSS scl_buf
-xgate SCLHI SCLLO GP GN VP VNF VDD VSS scl_buf
-xdrive1 SCLHI SCLLO R1P R1N VP VN VDD VSS scl_buf
-xdrive2 SCLHI SCLLO R2P R2N VP VN VDD VSS scl_buf
+xnand SCLLO SCLHI SHIFTHI SHIFTLO Y YB VP VN VDD VSS scl_nand
+xdrv Y YB PADP PADN VP VN IDRV VDD VSS driver
+rpadp PADP VSS 50
+rpadn PADN VSS 50
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ xa1 B1B Y TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xa2 B1 YB TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xal1 B1B VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
 xal2 B1 VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
-* 37 fingers of 1.01 um give 2.50x the 15-finger stage tail, which 38 unit fingers would miss by 1%.
+* 37 fingers of 3.04 um give 2.50x the 15-finger stage tail, which 38 unit fingers would miss by 1%.
 xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
 
 * second pre-stage, 6x a delay stage

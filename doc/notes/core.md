@@ -68,8 +68,8 @@ ss_hot (-0.08 mV), and every VN tail was widened by half (45/1 um a delay stage)
 ## Design review runs
 
 The input gate and NAND checks were run on the whole circuit for four triggers, with the fixture
-of the benches, at tt and ss_cold and at codes 0 and 7 (scratch runs of the cells of this
-commit). The levels are operating-point values with the trigger low. Rise times are 10-90% of
+of the benches, at tt and ss_cold and at codes 0 and 7 (scratch runs outside CI, on the same
+cells as the whole sign-off run quoted in the README). The levels are operating-point values with the trigger low. Rise times are 10-90% of
 the differential transition after the last trigger edge, taken from a 2 ps grid, and they include
 the slow settling of the last 10%.
 

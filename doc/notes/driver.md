@@ -4,6 +4,13 @@ The driver (`cells/driver.sp`) turns the NAND pulse into a positive differential
 
 The Y side of the chain drives the PADP side of the pair. While Y is low the PADP device is off, so v(PADP) - v(PADN) rises during the pulse. The sign was checked by simulation.
 
+## Changes after these runs
+
+The figures below come from the scratch testbench with the first delay stage (2.8/0.13 um loads,
+15/0.5 um tail). The driver has since followed the delay stage: its loads are 2.5 and 6 times the
+4.4/0.26 um stage load and its tails 2.5 and 6 times the 45/1 um stage tail. The whole sign-off
+run covers the driver as it is now, through the trim, train and ripple benches.
+
 ## Ports
 
 | Port | Direction | Description |
