@@ -32,7 +32,7 @@ row. Rows not met stand in `signoff/pending` with their reason.
 | supply_disturbance | at most 8 mV | 1.14 mV | ff_cold | met |
 | ripple_delay | at most 10 ps | 11.3 ps | ss_cold | missed, pending |
 | power | at most 16 mW at tt | 10.3 mW | tt | met |
-| phase_margin | at least 55 deg | 76.1 deg | ss_cold | met |
+| phase_margin | at least 55 deg | 76.3 deg | ss_cold | met |
 | function_typical | 16 pulses at tt | 16 | tt | met |
 | function | 16 pulses | 16 | every corner | met |
 | startup | at most 1000 ns | 74.4 ns | ff_cold | met |

@@ -58,7 +58,7 @@ Every figure below was simulated with the current `scl_buf` (pair 16u/0.13u ng=8
 
 ### Loop gain
 
-`benches/loop.sp` breaks the loop at the replica load gate. The replica VP pin sits on VPR, which takes its DC from VP through 1e9 H and the AC stimulus through 1 F. Eight more `scl_buf` copies load VP, and the supply comes through 1 nH and 0.5 ohm. The deck prints `phase_margin_deg_meas`, `ugf_mhz_meas`, `dc_gain_db`, `vp_v`, `swing_mv` and `swing_ref_mv`, and writes `loop.dat`. It was run with plain ngspice at every corner, and through `signoff sim` in a scratch copy of the project with the same figures.
+`benches/loop.sp` breaks the loop at the replica load gate. The replica VP pin sits on VPR, which takes its DC from VP through 1e9 H and the AC stimulus through 1 F. In these runs eight more `scl_buf` copies loaded VP. The bench now loads VP with five delay stages, the real NAND and the real driver, which also takes IDRV, and the supply comes through 1 nH and 0.5 ohm. The deck prints `phase_margin_deg_meas`, `ugf_mhz_meas`, `dc_gain_db`, `vp_v`, `swing_mv` and `swing_ref_mv`, and writes `loop.dat`. It was run with plain ngspice at every corner, and through `signoff sim` in a scratch copy of the project with the same figures.
 
 | Corner | VDD | Code | Phase margin | UGF | DC loop gain | VP | Swing | Reference |
 |--------|-----|------|--------------|-----|--------------|----|-------|-----------|
