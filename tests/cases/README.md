@@ -5,3 +5,6 @@ beside them (`ngspice -b tran_pulse.sp`, `ngspice -b ac_loopgain.sp`). They keep
 wrdata layout of a transient and of an AC run for the reader's tests. `ac_single_name.dat`
 is `ac_loopgain.dat` with the complex vector named once, and the other files are small garbled
 inputs written for the tests that must fail.
+
+The GDS cases of the layout rule tests are not stored here. `make_rules_cases.py` writes them
+(`python3 tests/cases/make_rules_cases.py FOLDER`), and `test_rules.py` runs it into a temporary folder.
