@@ -25,6 +25,11 @@ xbias IBIAS TRIM2 TRIM1 TRIM0 REP VP VN VNF IDRV VDD VSS replica_bias
 * VPR takes its DC from VP through the inductor and the stimulus through the capacitor.
 xrep1 VDD VSS REPH1 REP VPR VN VDD VSS scl_buf
 xrep2 VDD VSS REPH2 REP VPR VN VDD VSS scl_buf
+* estimated wire loads of the drawn core, which its leaves no longer carry
+cwrep1 REPH1 VSS 4f
+cwrep2 REP VSS 8f
+cwrep3 REPH2 VSS 4f
+
 lbreak VP VPR 1e9
 cbreak VPR VINJ 1
 vinj VINJ 0 dc 0 ac 1
@@ -42,6 +47,8 @@ xdelay3 SCLHI SCLLO D3P D3N VP VN VDD VSS scl_buf
 xdelay4 SCLHI SCLLO D4P D4N VP VN VDD VSS scl_buf
 xdelay5 SCLHI SCLLO D5P D5N VP VN VDD VSS scl_buf
 xnand SCLLO SCLHI SHIFTHI SHIFTLO Y YB VP VN VDD VSS scl_nand
+cwy Y VSS 5f
+cwyb YB VSS 5f
 xdrv Y YB PADP PADN VP VN IDRV VDD VSS driver
 rpadp PADP VSS 50
 rpadn PADN VSS 50

@@ -1,12 +1,16 @@
 * Falspur core: input gate, delay line, replica, NAND and bias
+.include ingate.sp
+.include scl_buf.sp
+.include scl_nand.sp
+.include replica_bias.sp
 .subckt core A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD VSS
 
 * input gate
-xin A AB D DB VNF VDD VSS ingate
+xin A AB D DB E EB VNF VDD VSS ingate
 
 * delay line, five stages
 * The last stage is read crossed, so L is the delayed inverse of D.
-xs1 D DB N1P N1N VP VN VDD VSS scl_buf
+xs1 E EB N1P N1N VP VN VDD VSS scl_buf
 xs2 N1P N1N N2P N2N VP VN VDD VSS scl_buf
 xs3 N2P N2N N3P N3N VP VN VDD VSS scl_buf
 xs4 N3P N3N N4P N4N VP VN VDD VSS scl_buf

@@ -1,11 +1,11 @@
 * SCL input gate with level shift
-.subckt ingate A AB D DB VNF VDD VSS
+.subckt ingate A AB D DB E EB VNF VDD VSS
 
 * shift resistor, 300 uA makes VS = 0.23 V
 xrs VDD S VSS rppd w=2u l=5.6u b=0
 
 * loads, 300 uA makes the 0.3 V swing
-* Half the stage resistance: D carries the NAND lower pair and stage 1, and its rise starts the pulse.
+* Half the stage resistance: D carries the wide NAND lower pair, and its rise starts the pulse.
 xr1 S DB VSS rppd w=1u l=3.8u b=0
 xr2 S D VSS rppd w=1u l=3.8u b=0
 
@@ -17,7 +17,13 @@ xm2 D AB CS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * fixed tail, 32 units
 xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=30
 
-* estimated wire load
-cw1 D VSS 8f
-cw2 DB VSS 8f
+* unshifted pair for the first delay stage
+* Stage 1 on the shifted D levels ran its tail at 0.2 V of VDS and 8% below the replica's
+* current, so it gets VDD-referred levels of its own. 150 uA into 2 kohm makes 0.3 V.
+xr3 VDD EB VSS rppd w=1u l=7.6u b=0
+xr4 VDD E VSS rppd w=1u l=7.6u b=0
+xm3 EB A CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm4 E AB CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xt2 CE VNF VSS VSS sg13_lv_nmos w=15u l=0.5u ng=15
+
 .ends ingate

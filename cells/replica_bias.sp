@@ -5,29 +5,31 @@
 * 16 units of 0.75u/12u at 1.25 uA, long for 0.4% copies
 xref IBIAS IBIAS VSS VSS sg13_lv_nmos w=12u l=12u ng=16
 
-* trim array
-* 12 units, always on
-xu12 DU12 IBIAS VSS VSS sg13_lv_nmos w=9u l=12u ng=12
-* on switch, same drop as the trimmed units
-xs12 TSUM VDD DU12 VSS sg13_lv_nmos w=6u l=0.13u ng=2
-* 1 unit, TRIM0
-xu1 DU1 IBIAS VSS VSS sg13_lv_nmos w=0.75u l=12u ng=1
-xs1 TSUM TRIM0 DU1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* 2 units, TRIM1
+* trim array, I = Iu (7 + code)
+* Switched units of 2, 4 and 8 widen the range to 96 to 192 uA a tail, so that the extracted
+* corners still find a code from 1 to 6.
+* 14 units, always on
+xu14 DU14 IBIAS VSS VSS sg13_lv_nmos w=10.5u l=12u ng=14
+xs14 TSUM VDD DU14 VSS sg13_lv_nmos w=7u l=0.13u ng=2
+* 2 units, TRIM0
 xu2 DU2 IBIAS VSS VSS sg13_lv_nmos w=1.5u l=12u ng=2
-xs2 TSUM TRIM1 DU2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* 4 units, TRIM2
+xs2 TSUM TRIM0 DU2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 4 units, TRIM1
 xu4 DU4 IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=4
-xs4 TSUM TRIM2 DU4 VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xs4 TSUM TRIM1 DU4 VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* 8 units, TRIM2
+xu8 DU8 IBIAS VSS VSS sg13_lv_nmos w=6u l=12u ng=8
+xs8 TSUM TRIM2 DU8 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * trimmed tail line
-* 1:7.5 turn-round, 112 to 178 uA
+* 1:5.5 turn-round, 13.75 uA a code step
 xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=8
-xpvn VN TSUM VDD VDD sg13_lv_pmos w=120u l=2u ng=60
+xpvn VN TSUM VDD VDD sg13_lv_pmos w=88u l=2u ng=44
 * a whole tail, 15 fingers, so every tail carries the diode current
 * Its area sets the common error of every tail: four fingers gave 1.9% sigma, fifteen give 1.1%.
 xdvn VN VN VSS VSS sg13_lv_nmos w=45u l=1u ng=15
-xcvn VN VSS cap_cmim w=30u l=30u
+* 5.4 pF, so that VN holds under 47 MHz supply ripple
+xcvn VN VSS cap_cmim w=60u l=60u
 
 * fixed lines
 * 8 units, 10 uA into two PMOS units of 5 uA

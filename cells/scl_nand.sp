@@ -1,9 +1,11 @@
 * SCL NAND with stacked pairs
 .subckt scl_nand L LB D DB Y YB VP VN VDD VSS
 
-* loads on VP, 2.5x a delay stage
-xl1 Y VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
-xl2 YB VP VDD VDD sg13_lv_pmos w=11.0u l=0.26u ng=10
+* loads, 2.5x a delay stage
+xl1 Y VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
+xl2 YB VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
+xr1 VDD Y VSS rppd w=2.5u l=17u b=0
+xr2 VDD YB VSS rppd w=2.5u l=17u b=0
 
 * upper pair on the delayed inverse
 xm1 Y L CU VSS sg13_lv_nmos w=48u l=0.13u ng=24
@@ -18,8 +20,4 @@ xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=24
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
 xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
 
-* estimated wire load
-cw1 Y VSS 5f
-cw2 YB VSS 5f
-cw3 CU VSS 5f
 .ends scl_nand

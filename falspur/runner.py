@@ -28,7 +28,7 @@ class Setup:
                 raise MeasureError(f"{path} does not exist")
 
 
-def simulate(setup, body, output, code, tag, header=None):
+def simulate(setup, body, output, code, tag, header=None, netlist=None):
     """Run one deck built from a bench body and return the path of its wrdata file."""
     folder = setup.folder
     result = folder / output
@@ -40,7 +40,7 @@ def simulate(setup, body, output, code, tag, header=None):
     deck.write_text(
         f"* Falspur {Path(body).stem} at code {code}\n"
         f".include {header or setup.header}\n"
-        f".include {setup.netlist}\n"
+        f".include {netlist or setup.netlist}\n"
         f".param code={code}\n"
         f".include {ROOT / body}\n"
         ".end\n")
@@ -59,8 +59,9 @@ def simulate(setup, body, output, code, tag, header=None):
     return kept
 
 
-def width_at(setup, code, tag=None, header=None):
-    path = simulate(setup, "benches/pulses.sp", "width.dat", code, tag or f"code{code}", header)
+def width_at(setup, code, tag=None, header=None, netlist=None):
+    path = simulate(setup, "benches/pulses.sp", "width.dat", code, tag or f"code{code}", header,
+                    netlist)
     return dict(benches.width(path))
 
 
@@ -108,7 +109,44 @@ def nominal_header(setup):
     return path
 
 
+MISMATCH_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil")
+
+
+def block_netlist(setup, block):
+    """A copy of the netlist in which only the subcircuit `block` keeps its mismatch draws.
+
+    mm_ok=0 makes a MOS exactly nominal, and leaves a resistor fixed at +1 sigma."""
+    lines = setup.netlist.read_text().splitlines()
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    if block not in names:
+        raise MeasureError(f"{setup.netlist} has no subcircuit {block} (it has {', '.join(names)})")
+    patched = []
+    current = None
+    for line in lines:
+        words = line.split()
+        if line.lower().startswith(".subckt"):
+            current = words[1]
+        elif line.lower().startswith(".ends"):
+            current = None
+        elif (current and current != block and words and words[0][0] in "xX"
+              and any(word in MISMATCH_MODELS for word in words)):
+            if "mm_ok" in line:
+                raise MeasureError(f"{setup.netlist}: mm_ok already set in '{line}'")
+            line += " mm_ok=0"
+        patched.append(line)
+    path = setup.folder / f"cells_{block}.spice"
+    path.write_text("\n".join(patched) + "\n")
+    return path
+
+
 def mismatch(setup):
+    # One block's draws alone, for the per-block table; no nominal run is needed for a sigma.
+    block = os.environ.get("FALSPUR_MISMATCH_BLOCK")
+    if block:
+        sample = width_at(setup, MIDDLE_CODE, f"sample_{block}",
+                          netlist=block_netlist(setup, block))
+        return [("width_ps", sample["width_ps"])]
+
     sample = width_at(setup, MIDDLE_CODE, "sample")
     nominal = width_at(setup, MIDDLE_CODE, "nominal", nominal_header(setup))
     return [

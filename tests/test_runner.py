@@ -28,17 +28,20 @@ def run_search(monkeypatch, tmp_path, table):
     return best, calls
 
 
-# width falls as the code rises, as on the circuit
+# width falls as the code rises, as on the circuit, I = Iu (7 + code)
 def falling(middle):
-    return {code: middle * 16 / (12 + code) for code in range(8)}
+    return {code: middle * 11 / (7 + code) for code in range(8)}
 
 
 @pytest.mark.parametrize("middle, expected", [
     (250.0, 4),   # already at target
-    (280.0, 6),   # 280 * 16/18 = 248.9
-    (300.0, 7),   # 300 * 16/19 = 252.6
-    (220.0, 2),   # 220 * 16/14 = 251.4
-    (200.0, 1),   # 200 * 16/13 = 246.2, nearer than code 0 at 266.7
+    (280.0, 5),   # 280 * 11/12 = 256.7, nearer than code 6 at 236.9
+    (300.0, 6),   # 300 * 11/13 = 253.8
+    (330.0, 7),   # 330 * 11/14 = 259.3
+    (220.0, 3),   # 220 * 11/10 = 242.0
+    (200.0, 2),   # 200 * 11/9 = 244.4
+    (170.0, 1),   # 170 * 11/8 = 233.8, nearer than code 0 at 267.1
+    (165.0, 0),   # 165 * 11/7 = 259.3, nearer than code 1 at 226.9
 ])
 def test_search_finds_nearest_code(monkeypatch, tmp_path, middle, expected):
     table = falling(middle)
@@ -90,3 +93,43 @@ def test_main_fails_without_environment(monkeypatch, capsys):
     assert runner.main(["trim"]) == 1
     assert capsys.readouterr().err.startswith("error:")
     assert runner.main(["nobench"]) == 1
+
+
+NETLIST = """* cells
+.subckt scl_buf INP INN OUTP OUTN VP VN VDD VSS
+xm1 OUTN INP CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
+xr1 VDD OUTN VSS rppd w=1u l=17u b=0
+cw1 OUTN VSS 4f
+.ends scl_buf
+
+.subckt driver Y YB PADP PADN VP VN IDRV VDD VSS
+xo1 DP B2 TO VSS sg13_lv_nmos w=120u l=0.13u ng=24
+xrp DP VDD VSS rsil w=5u l=34.55u b=0
+xcp1 PADP DP cap_cmim w=66.6u l=66.6u
+.ends driver
+"""
+
+
+def block_lines(tmp_path, block):
+    setup = FakeSetup(tmp_path)
+    setup.netlist.write_text(NETLIST)
+    return runner.block_netlist(setup, block).read_text().splitlines()
+
+
+@pytest.mark.parametrize("block, kept, nominal", [
+    ("driver", ["xo1", "xrp"], ["xm1", "xr1"]),
+    ("scl_buf", ["xm1", "xr1"], ["xo1", "xrp"]),
+])
+def test_block_netlist_keeps_one_block(tmp_path, block, kept, nominal):
+    lines = {line.split()[0]: line for line in block_lines(tmp_path, block) if line and line[0] in "xc"}
+    for name in kept:
+        assert "mm_ok" not in lines[name]
+    for name in nominal:
+        assert lines[name].endswith(" mm_ok=0")
+    # capacitors and wire loads have no mismatch parameter
+    assert "mm_ok" not in lines["xcp1"] and "mm_ok" not in lines["cw1"]
+
+
+def test_block_netlist_needs_the_block(tmp_path):
+    with pytest.raises(MeasureError):
+        block_lines(tmp_path, "scl_nand")
