@@ -1,5 +1,4 @@
 * Falspur bench fixture: package, trim, trigger and port loads
-.include cells/core.sp
 .include cells/falspur.sp
 
 * package

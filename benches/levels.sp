@@ -45,8 +45,6 @@ end
 echo "level_offset_mv = $&worst"
 let swing = (v(vdd) - v(xdut.xcore.rep)) * 1000
 echo "replica_swing_mv = $&swing"
-let tail = @n.xdut.xcore.xs3.xt.nsg13_lv_nmos[ids] * 1e6
-echo "tail_ua = $&tail"
 let vp_mv = v(xdut.vp) * 1000
 echo "vp_mv = $&vp_mv"
 .endc

@@ -1,15 +1,17 @@
-* Falspur pulses: four triggers at one code, for the trim search and mismatch
+* Falspur pulses: three triggers at one code, for the trim search and mismatch
+* The first pulse is left out, so the run ends one measurement window after the third edge.
 .include benches/fixture.inc
 
 vsup vext 0 {vdd}
 ibias vext IBIAS 20u
 vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
+.include benches/grid.inc
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(trigsrc) v(padp) v(padn)
-tran 2p 85n
+tran 2p 51n 0 20p
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale

@@ -8,8 +8,7 @@ xal1 B1B VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
 xal2 B1 VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
 xar1 VDD B1B VSS rppd w=2.5u l=17u b=0
 xar2 VDD B1 VSS rppd w=2.5u l=17u b=0
-* 37 fingers of 3.04 um give 2.50x the 15-finger stage tail, which 38 unit fingers would miss by 1%.
-xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
+xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 
 * second pre-stage, 6x a delay stage
 xb1 B2B B1 TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
@@ -18,7 +17,7 @@ xbl1 B2B VP VDD VDD sg13_lv_pmos w=14.4u l=0.26u ng=12
 xbl2 B2 VP VDD VDD sg13_lv_pmos w=14.4u l=0.26u ng=12
 xbr1 VDD B2B VSS rppd w=6u l=17u b=0
 xbr2 VDD B2 VSS rppd w=6u l=17u b=0
-xbt TB VN VSS VSS sg13_lv_nmos w=270u l=1u ng=90
+xbt TB VN VSS VSS sg13_lv_nmos w=270u l=1u ng=36
 
 * output pair, 2.5x the second pre-stage pair
 * B2 follows Y and drives the PADP side, so the pads rise while Y is low.

@@ -14,8 +14,8 @@ xr2 S D VSS rppd w=1u l=3.8u b=0
 xm1 DB A CS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm2 D AB CS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* fixed tail, 32 units
-xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=30
+* fixed tail, 30 VNF units
+xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=6
 
 * unshifted pair for the first delay stage
 * Stage 1 on the shifted D levels ran its tail at 0.2 V of VDS and 8% below the replica's
@@ -24,6 +24,6 @@ xr3 VDD EB VSS rppd w=1u l=7.6u b=0
 xr4 VDD E VSS rppd w=1u l=7.6u b=0
 xm3 EB A CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm4 E AB CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xt2 CE VNF VSS VSS sg13_lv_nmos w=15u l=0.5u ng=15
+xt2 CE VNF VSS VSS sg13_lv_nmos w=15u l=0.5u ng=3
 
 .ends ingate

@@ -15,7 +15,7 @@ xl2 OUTP VP VDD VDD sg13_lv_pmos w=2.4u l=0.26u ng=2
 xr1 VDD OUTN VSS rppd w=1u l=17u b=0
 xr2 VDD OUTP VSS rppd w=1u l=17u b=0
 
-* tail, 15 units of the VN reference
-xt CS VN VSS VSS sg13_lv_nmos w=45u l=1u ng=15
+* tail, 6 units of the VN reference
+xt CS VN VSS VSS sg13_lv_nmos w=45u l=1u ng=6
 
 .ends scl_buf

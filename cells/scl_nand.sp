@@ -8,16 +8,16 @@ xr1 VDD Y VSS rppd w=2.5u l=17u b=0
 xr2 VDD YB VSS rppd w=2.5u l=17u b=0
 
 * upper pair on the delayed inverse
-xm1 Y L CU VSS sg13_lv_nmos w=48u l=0.13u ng=24
-xm2 YB LB CU VSS sg13_lv_nmos w=48u l=0.13u ng=24
+xm1 Y L CU VSS sg13_lv_nmos w=48u l=0.13u ng=12
+xm2 YB LB CU VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
 * lower pair on the shifted direct signal
 * As wide as the upper pair: the upper pair VGS sets how much of VS the lower pair keeps as VDS.
-xm3 CU D CS VSS sg13_lv_nmos w=48u l=0.13u ng=24
-xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=24
+xm3 CU D CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
-* tail, 37 units of the VN reference
+* tail, 15 units of the VN reference, 2.5 stages
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
-xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=37
+xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 
 .ends scl_nand
