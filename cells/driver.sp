@@ -1,7 +1,7 @@
 * Output driver: SCL pre-stages and a 6 mA pair into the AC-coupled pads
 .subckt driver Y YB PADP PADN VP VN IDRV VDD VSS
 
-* first pre-stage, 2.5x a delay stage
+* first pre-stage, 2.5 VN diodes, 375 uA
 xa1 B1B Y TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xa2 B1 YB TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xal1 B1B VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
@@ -10,7 +10,7 @@ xar1 VDD B1B VSS rppd w=2.5u l=17u b=0
 xar2 VDD B1 VSS rppd w=2.5u l=17u b=0
 xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 
-* second pre-stage, 6x a delay stage
+* second pre-stage, 6 VN diodes, 900 uA
 xb1 B2B B1 TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
 xb2 B2 B1B TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
 xbl1 B2B VP VDD VDD sg13_lv_pmos w=14.4u l=0.26u ng=12

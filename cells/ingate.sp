@@ -10,20 +10,21 @@ xr1 S DB VSS rppd w=1u l=3.8u b=0
 xr2 S D VSS rppd w=1u l=3.8u b=0
 
 * pair on CMOS levels
-* Small devices: the CMOS drive switches them fully at any corner.
-xm1 DB A CS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xm2 D AB CS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* Small devices: the CMOS drive switches them fully at any corner. 6 um leaves the
+* tail 0.3 V of VDS at ss, 85 C and code 7.
+xm1 DB A CS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xm2 D AB CS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
-* fixed tail, 30 VNF units
-xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=6
+* fixed tail, 15 VNF units
+xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
 
 * unshifted pair for the first delay stage
 * Stage 1 on the shifted D levels ran its tail at 0.2 V of VDS and 8% below the replica's
-* current, so it gets VDD-referred levels of its own. 150 uA into 2 kohm makes 0.3 V.
+* current, so it gets VDD-referred levels of its own. 160 uA into 1.9 kohm makes 0.3 V.
 xr3 VDD EB VSS rppd w=1u l=7.6u b=0
 xr4 VDD E VSS rppd w=1u l=7.6u b=0
 xm3 EB A CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm4 E AB CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xt2 CE VNF VSS VSS sg13_lv_nmos w=15u l=0.5u ng=3
+xt2 CE VNF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
 
 .ends ingate

@@ -6,8 +6,8 @@
 xref IBIAS IBIAS VSS VSS sg13_lv_nmos w=12u l=12u ng=8
 
 * trim array, I = Iu (7 + code)
-* Switched units of 2, 4 and 8 widen the range to 96 to 192 uA a tail, so that the extracted
-* corners still find a code from 1 to 6.
+* Switched units of 2, 4 and 8 give 0.64 to 1.27 times the middle-code current, so that the
+* extracted corners still find a code from 1 to 6.
 * 14 units, always on
 xu14 DU14 IBIAS VSS VSS sg13_lv_nmos w=10.5u l=12u ng=7
 xs14 TSUM VDD DU14 VSS sg13_lv_nmos w=7u l=0.13u ng=2
@@ -22,11 +22,11 @@ xu8 DU8 IBIAS VSS VSS sg13_lv_nmos w=6u l=12u ng=4
 xs8 TSUM TRIM2 DU8 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * trimmed tail line
-* 1:5.5 turn-round, 13.75 uA a code step
+* 1:5.5 turn-round into the VN diode, 13.75 uA a code step there
 xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 xpvn VN TSUM VDD VDD sg13_lv_pmos w=88u l=2u ng=11
-* a whole tail, 15 fingers, so every tail carries the diode current
-* Its area sets the common error of every tail: four fingers gave 1.9% sigma, fifteen give 1.1%.
+* VN diode, 6 units of 7.5u/1u
+* Its area sets the common error of every tail: a 4 um2 diode gave 1.9% sigma, 45 um2 gives 1.1%.
 xdvn VN VN VSS VSS sg13_lv_nmos w=45u l=1u ng=6
 * 5.4 pF, so that VN holds under 47 MHz supply ripple
 xcvn VN VSS cap_cmim w=60u l=60u
@@ -37,7 +37,7 @@ xufix PFIX IBIAS VSS VSS sg13_lv_nmos w=6u l=12u ng=4
 xpfix PFIX PFIX VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 * 4 PMOS units, 20 uA into the VNF diode
 xpvnf VNF PFIX VDD VDD sg13_lv_pmos w=16u l=1u ng=2
-xdvnf VNF VNF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xdvnf VNF VNF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xcvnf VNF VSS cap_cmim w=30u l=30u
 * 10 PMOS units, 50 uA out
 xpdrv IDRV PFIX VDD VDD sg13_lv_pmos w=40u l=1u ng=5

@@ -1,7 +1,7 @@
 * SCL NAND with stacked pairs
 .subckt scl_nand L LB D DB Y YB VP VN VDD VSS
 
-* loads, 2.5x a delay stage
+* loads for 375 uA and 0.3 V
 xl1 Y VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
 xl2 YB VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
 xr1 VDD Y VSS rppd w=2.5u l=17u b=0
@@ -16,7 +16,7 @@ xm2 YB LB CU VSS sg13_lv_nmos w=48u l=0.13u ng=12
 xm3 CU D CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
-* tail, 15 units of the VN reference, 2.5 stages
+* tail, 15 units of the VN reference, 375 uA
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
 xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 
