@@ -11,10 +11,11 @@ rsup VSUP VDD 0.5
 vss VSS 0 0
 ibias VDD IBIAS 20u
 
-* middle code, 3'b100
-vcode2 TRIM2D 0 {vdd}
-vcode1 TRIM1D 0 0
-vcode0 TRIM0D 0 0
+* trim code, swept over 0, 4 and 7 below
+.param code=4
+vcode2 TRIM2D 0 {vdd*floor(code/4)}
+vcode1 TRIM1D 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 TRIM0D 0 {vdd*(code-2*floor(code/2))}
 rtrim2 TRIM2D TRIM2 1k
 rtrim1 TRIM1D TRIM1 1k
 rtrim0 TRIM0D TRIM0 1k
@@ -55,29 +56,23 @@ rpadn PADN VSS 50
 
 .control
 set num_threads=1
-op
-let vp_v = v(VP)
-let swing_mv = 1000*(v(VDD) - v(REP))
-let swing_ref_mv = 1000*(v(VDD) - v(xbias.SREF))
-echo "vp_v = $&vp_v"
-echo "swing_mv = $&swing_mv"
-echo "swing_ref_mv = $&swing_ref_mv"
-
-* T is positive real at low frequency, so the phase margin is 180 + angle(T)
-ac dec 20 1k 10G
-let loopgain = -v(VP)/v(VPR)
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
-meas ac dc_gain_db find gain_db at=1e3
-meas ac ugf_hz when gain_db=0
-meas ac phase_ugf_deg find phase_deg at=ugf_hz
-let phase_margin_deg_meas = 180 + phase_ugf_deg
-let ugf_mhz_meas = ugf_hz/1e6
-echo "phase_margin_deg_meas = $&phase_margin_deg_meas"
-echo "ugf_mhz_meas = $&ugf_mhz_meas"
-
 set wr_vecnames
 set wr_singlescale
-wrdata loop.dat loopgain
+
+* The lowest and highest codes bound the loop gain, and code 7 takes VP nearest its floor.
+foreach code 0 4 7
+  alterparam code = $code
+  reset
+  op
+  let vp_v = v(VP)
+  let swing_mv = 1000*(v(VDD) - v(REP))
+  let swing_ref_mv = 1000*(v(VDD) - v(xbias.SREF))
+  echo "code $code vp_v $&vp_v swing_mv $&swing_mv swing_ref_mv $&swing_ref_mv"
+
+  * T is positive real at low frequency, so the phase margin is 180 + angle(T)
+  ac dec 20 1k 10G
+  let loopgain = -v(VP)/v(VPR)
+  wrdata loop_code{$code}.dat loopgain
+end
 .endc
 .end

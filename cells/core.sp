@@ -9,7 +9,7 @@
 xin A AB D DB E EB VNF VDD VSS ingate
 
 * delay line, five stages
-* The last stage is read crossed, so L is the delayed inverse of D.
+* The last stage is read crossed, so L is the delayed inverse of E.
 xs1 E EB N1P N1N VP VN VDD VSS scl_buf
 xs2 N1P N1N N2P N2N VP VN VDD VSS scl_buf
 xs3 N2P N2N N3P N3N VP VN VDD VSS scl_buf

@@ -6,11 +6,13 @@ xm1 OUTN INP CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
 xm2 OUTP INN CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
 
 * loads, triode PMOS on VP beside a fixed rppd
-* The rppd carries about 45% of the load conductance at the middle code, so the swing stays
-* linear in the tail current where the PMOS alone runs at the edge of saturation (ss, -40 C).
+* The rppd takes a fixed 85 uA, the swing over its resistance, so the swing no longer follows
+* the tail current where the PMOS runs at the edge of saturation (ss, -40 C). The PMOS must
+* still carry the rest at code 7 and ss, 85 C with the OTA output device above its floor
+* (VP near 0.1 V), which sets its width.
 * At 0.26 um the load level mismatch is half that of 0.13 um loads.
-xl1 OUTN VP VDD VDD sg13_lv_pmos w=3.2u l=0.26u ng=2
-xl2 OUTP VP VDD VDD sg13_lv_pmos w=3.2u l=0.26u ng=2
+xl1 OUTN VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=2
+xl2 OUTP VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=2
 xr1 VDD OUTN VSS rppd w=1.33u l=17u b=0
 xr2 VDD OUTP VSS rppd w=1.33u l=17u b=0
 

@@ -2,8 +2,8 @@
 .subckt scl_nand L LB D DB Y YB VP VN VDD VSS
 
 * loads for 375 uA and 0.3 V
-xl1 Y VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
-xl2 YB VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=5
+xl1 Y VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
+xl2 YB VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
 xr1 VDD Y VSS rppd w=2.5u l=17u b=0
 xr2 VDD YB VSS rppd w=2.5u l=17u b=0
 

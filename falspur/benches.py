@@ -1,5 +1,7 @@
 """Figures of the signoff benches, each from one wrdata file."""
 
+import re
+
 import numpy as np
 
 from . import waves
@@ -155,6 +157,21 @@ def loop(path):
         ("ugf_mhz", ugf / 1e6),
         ("dc_gain_db", 20 * np.log10(magnitude[0])),
     ]
+
+
+def worst_loop(paths):
+    """The loop figures of the run with the least phase margin, and the code it was run at."""
+    if not paths:
+        raise MeasureError("no loop gain files")
+    runs = []
+    for path in paths:
+        figures = dict(loop(path))
+        match = re.search(r"loop_code(\d+)\.dat$", str(path))
+        if match:
+            figures["code"] = int(match.group(1))
+        runs.append(figures)
+    worst = min(runs, key=lambda figures: figures["phase_margin_deg"])
+    return list(worst.items())
 
 
 BENCHES = {

@@ -203,6 +203,30 @@ def test_loop_errors(tmp_path, capsys, synth, gain, message):
     assert message in failed(capsys, "loop", str(path))
 
 
+@pytest.mark.parametrize("order", [(0, 7), (7, 0)])
+def test_loop_worst_code_in_either_order(tmp_path, capsys, synth, order):
+    # code 0 has 45 degrees, code 7 about 90, whichever file comes first
+    gains = {0: two_pole(FREQUENCY), 7: one_pole(FREQUENCY)}
+    paths = [str(synth.write_dat(tmp_path / f"loop_code{code}.dat",
+                                 {"frequency": FREQUENCY, "loopgain": gains[code]}))
+             for code in order]
+    result = measured(capsys, "loop", *paths)
+    assert result["code"] == 0
+    assert result["phase_margin_deg"] == pytest.approx(45, abs=0.5)
+
+
+def test_loop_default_files(tmp_path, capsys, synth, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert "no loop_code" in failed(capsys, "loop")
+    synth.write_dat(tmp_path / "loop_code4.dat", {"frequency": FREQUENCY,
+                                                  "loopgain": one_pole(FREQUENCY)})
+    assert measured(capsys, "loop")["code"] == 4
+    # one bad file fails the whole bench
+    synth.write_dat(tmp_path / "loop_code7.dat", {"frequency": FREQUENCY,
+                                                  "loopgain": one_pole(FREQUENCY, gain=0.5)})
+    assert "below 1" in failed(capsys, "loop")
+
+
 # command line
 
 @pytest.mark.parametrize("args, message", [
