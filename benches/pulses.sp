@@ -1,5 +1,6 @@
-* Falspur pulses: three triggers at one code, for the trim search and mismatch
-* The first pulse is left out, so the run ends one measurement window after the third edge.
+* Falspur pulses: two triggers at one code, for the trim search and mismatch
+* The first pulse, 2 to 8 ps narrower than those that follow it, is left out, so the run ends
+* one measurement window after the second edge.
 .include benches/fixture.inc
 
 vsup vext 0 {vdd}
@@ -11,7 +12,7 @@ vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 .control
 set num_threads=1
 save v(trigsrc) v(padp) v(padn)
-tran 2p 51n 0 20p
+tran 2p 31n 0 20p
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale
