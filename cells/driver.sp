@@ -4,8 +4,8 @@
 * first pre-stage, 2.5 VN diodes, 375 uA
 xa1 B1B Y TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xa2 B1 YB TA VSS sg13_lv_nmos w=20u l=0.13u ng=10
-xal1 B1B VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
-xal2 B1 VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
+xal1 B1B VP VDD VDD sg13_lv_pmos w=12.4u l=0.26u ng=5
+xal2 B1 VP VDD VDD sg13_lv_pmos w=12.4u l=0.26u ng=5
 xar1 VDD B1B VSS rppd w=2.5u l=17u b=0
 xar2 VDD B1 VSS rppd w=2.5u l=17u b=0
 xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
@@ -13,8 +13,8 @@ xat TA VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 * second pre-stage, 6 VN diodes, 900 uA
 xb1 B2B B1 TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
 xb2 B2 B1B TB VSS sg13_lv_nmos w=48u l=0.13u ng=24
-xbl1 B2B VP VDD VDD sg13_lv_pmos w=27u l=0.26u ng=12
-xbl2 B2 VP VDD VDD sg13_lv_pmos w=27u l=0.26u ng=12
+xbl1 B2B VP VDD VDD sg13_lv_pmos w=29.7u l=0.26u ng=12
+xbl2 B2 VP VDD VDD sg13_lv_pmos w=29.7u l=0.26u ng=12
 xbr1 VDD B2B VSS rppd w=6u l=17u b=0
 xbr2 VDD B2 VSS rppd w=6u l=17u b=0
 xbt TB VN VSS VSS sg13_lv_nmos w=270u l=1u ng=36

@@ -24,8 +24,8 @@ xs8 TSUM TRIM2 DU8 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * trimmed tail line
 * 1:5.5 turn-round into the VN diode, 13.75 uA a code step there
 * Wide, so that the trim units keep 40 mV of saturation margin at code 7, ss, 85 C.
-xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=24u l=2u ng=4
-xpvn VN TSUM VDD VDD sg13_lv_pmos w=132u l=2u ng=22
+xpsum TSUM TSUM VDD VDD sg13_lv_pmos w=24u l=2u ng=2
+xpvn VN TSUM VDD VDD sg13_lv_pmos w=132u l=2u ng=11
 * VN diode, 6 units of 7.5u/1u
 * Its area sets the common error of every tail: a 4 um2 diode gave 1.9% sigma, 45 um2 gives 1.1%.
 xdvn VN VN VSS VSS sg13_lv_nmos w=45u l=1u ng=6

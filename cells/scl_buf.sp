@@ -2,8 +2,9 @@
 .subckt scl_buf INP INN OUTP OUTN VP VN VDD VSS
 
 * switching pair
-xm1 OUTN INP CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
-xm2 OUTP INN CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
+* Its gate load sets the extracted stage delay near 50 ps at the middle code.
+xm1 OUTN INP CS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+xm2 OUTP INN CS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 * loads, triode PMOS on VP beside a fixed rppd
 * The rppd takes a fixed 85 uA, the swing over its resistance, so the swing no longer follows
@@ -11,8 +12,8 @@ xm2 OUTP INN CS VSS sg13_lv_nmos w=14u l=0.13u ng=8
 * still carry the rest at code 7 and ss, 85 C with the OTA output device above its floor
 * (VP near 0.1 V), which sets its width.
 * At 0.26 um the load level mismatch is half that of 0.13 um loads.
-xl1 OUTN VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=2
-xl2 OUTP VP VDD VDD sg13_lv_pmos w=6u l=0.26u ng=2
+xl1 OUTN VP VDD VDD sg13_lv_pmos w=6.6u l=0.26u ng=2
+xl2 OUTP VP VDD VDD sg13_lv_pmos w=6.6u l=0.26u ng=2
 xr1 VDD OUTN VSS rppd w=1.33u l=17u b=0
 xr2 VDD OUTP VSS rppd w=1.33u l=17u b=0
 

@@ -2,8 +2,8 @@
 .subckt scl_nand L LB D DB Y YB VP VN VDD VSS
 
 * loads for 375 uA and 0.3 V
-xl1 Y VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
-xl2 YB VP VDD VDD sg13_lv_pmos w=11.2u l=0.26u ng=5
+xl1 Y VP VDD VDD sg13_lv_pmos w=12.4u l=0.26u ng=5
+xl2 YB VP VDD VDD sg13_lv_pmos w=12.4u l=0.26u ng=5
 xr1 VDD Y VSS rppd w=2.5u l=17u b=0
 xr2 VDD YB VSS rppd w=2.5u l=17u b=0
 
@@ -16,7 +16,7 @@ xm2 YB LB CU VSS sg13_lv_nmos w=48u l=0.13u ng=12
 xm3 CU D CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
-* tail, 15 units of the VN reference, 375 uA
+* tail, 2.5 VN diodes, 375 uA
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
 xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 

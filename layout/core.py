@@ -12,7 +12,7 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python"), str(HER
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-from replica_bias import draw_replica_bias
+from replica_bias import EAST_PORTS, PORT_PITCH, draw_replica_bias
 
 # GDS layers
 ACTIV = (1, 0)
@@ -27,19 +27,20 @@ METAL3 = (30, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
-# pitches and widths, um
-GAP = 0.3           # active to active inside a row
-TRACK = 0.26        # Metal2 track
-BAR_PITCH = 0.9     # gate bars of a row
-PITCH = 0.6         # Metal2 lines of a band
-SPREAD = 1.0        # Metal3 output connectors of a column
-WIRE = 0.3          # Metal3 connector, Metal2 band line
-RAIL = 0.78         # tap strip under a rail
-RAIL_WIDTH = 1.5    # Metal1 rail over the tap strip
-RESISTOR_SPACE = 0.85
+# Heights in um from the top of the pair actives, which every column shares
+SHIELD_LOW, VP_Y = 2.2, 2.8         # VP line with a VSS line 0.6 um to each side
+LOAD_BOTTOM = 4.56                  # PMOS load actives
+LOW_TRACK = 4.35                    # load track under the load actives
+RES_BOTTOM = 5.84                   # rppd bodies
+SOURCE_DEPTH = 1.1                  # source track of a pair under its lower bar
+TRACK = 0.26
+WIRE = 0.3
+GAP = 0.3                           # active to active between PCells of a row
+JOG = 0.6                           # Metal3 jogs between columns
+RES_GAP = 0.36                      # rppd to rppd, their implants merge
+DUMMY_GAP = 0.4                     # rppd to its end stripes
+TAIL_PITCH = 0.75                   # tail drain tracks
 
-
-# Netlist reading
 
 def to_um(text):
     scale = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
@@ -58,22 +59,23 @@ def um(value):
     return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
-class Device:
-    """An instance line: its nets and model, and the size of a transistor or resistor."""
+# Netlist reading
 
+class Device:
     def __init__(self, name, nets, model, params):
-        self.name = name
-        self.nets = nets
-        self.model = model
+        self.name, self.nets, self.model = name, nets, model
         self.w = to_um(params["w"]) if "w" in params else None
         self.l = to_um(params["l"]) if "l" in params else None
         self.ng = int(params.get("ng", "1"))
 
-    def renamed(self, nets):
-        """The same device on the parent's nets."""
-        copy = Device(self.name, [nets.get(n, n) for n in self.nets], self.model, {})
+    def renamed(self, mapping):
+        copy = Device(self.name, [mapping.get(n, n) for n in self.nets], self.model, {})
         copy.w, copy.l, copy.ng = self.w, self.l, self.ng
         return copy
+
+    @property
+    def finger(self):
+        return snap(self.w / self.ng)
 
 
 class Subcircuit:
@@ -81,13 +83,14 @@ class Subcircuit:
         self.ports = ports
         self.devices = {}
 
-    def nets(self, instance, prefix):
-        """Port nets of an instance of this subcircuit, and its inner nets under a prefix."""
+    def parts(self, instance):
+        """Devices of an instance on the parent's nets, inner nets prefixed by the instance name."""
+        prefix = instance.name[1:]
         mapping = dict(zip(self.ports, instance.nets))
         for device in self.devices.values():
             for net in device.nets:
                 mapping.setdefault(net, f"{prefix}_{net}")
-        return mapping
+        return {key: device.renamed(mapping) for key, device in self.devices.items()}
 
 
 def read_cells(*names):
@@ -119,13 +122,13 @@ def read_cells(*names):
 # Drawing helpers
 
 class Canvas:
-    """A cell and the few shapes that the wiring uses, in um."""
-
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
+        self.made = {}
 
     def box(self, spec, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
         shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.cell.shapes(self.layout.layer(*spec)).insert(shape)
         return shape
@@ -137,6 +140,7 @@ class Canvas:
         return self.box(spec, x - width / 2, y0, x + width / 2, y1)
 
     def square(self, spec, x, y, half):
+        x, y = snap(x), snap(y)
         return self.box(spec, x - half, y - half, x + half, y + half)
 
     def contact(self, x, y):
@@ -145,12 +149,13 @@ class Canvas:
         self.square(METAL1, x, y, 0.13)
 
     def via1(self, x, y, height=TRACK):
-        # pads kept inside a 0.16 um column and the Metal2 track, so that no notch appears
+        x, y = snap(x), snap(y)
         self.square(VIA1, x, y, 0.095)
         self.box(METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
         self.box(METAL2, x - 0.145, y - height / 2, x + 0.145, y + height / 2)
 
     def via2(self, x, y, height=TRACK):
+        x, y = snap(x), snap(y)
         self.square(VIA2, x, y, 0.095)
         self.box(METAL2, x - 0.145, y - height / 2, x + 0.145, y + height / 2)
         self.box(METAL3, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
@@ -161,575 +166,436 @@ class Canvas:
         self.via2(x, y)
         self.square(METAL2, x, y, 0.19)
 
+    def jog(self, x, y0, y1, low="via2", high="via2"):
+        """A Metal3 line at x from y0 to y1, ending in a via2 or a via stack."""
+        for y, end in ((y0, low), (y1, high)):
+            self.stack(x, y) if end == "stack" else self.via2(x, y)
+        return self.vwire(METAL3, x, min(y0, y1) - 0.145, max(y0, y1) + 0.145)
+
     def label(self, spec, net, shape):
         self.cell.shapes(self.layout.layer(*PIN[spec])).insert(shape)
         text = db.DText(net, db.DTrans(shape.center().x, shape.center().y))
         self.cell.shapes(self.layout.layer(*TEXT[spec])).insert(text)
 
-    def place(self, child, x=0.0, y=0.0, mirror=False):
-        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
-        return trans
-
-
-class Kit:
-    """PCells of SG13_dev, made one at a time and each size once."""
-
-    def __init__(self, layout):
-        self.layout = layout
-        self.made = {}
-
-    def cell(self, name, **params):
+    def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.made:
             self.made[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.made[key]
 
-    def boxes(self, cell, spec):
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def boxes(self, child, spec, x, y):
         index = self.layout.find_layer(*spec)
-        if index is None:
-            return []
         found = {(round(s.dbox.left, 3), round(s.dbox.bottom, 3), round(s.dbox.right, 3), round(s.dbox.top, 3))
-                 for s in cell.shapes(index).each() if s.is_box()}
-        return sorted(db.DBox(*b) for b in found)
+                 for s in child.shapes(index).each() if s.is_box()}
+        return sorted(db.DBox(*b).moved(db.DVector(x, y)) for b in found)
+
+
+class Heights:
+    """The load track over the load actives and the VDD rail, set by the tallest load finger."""
+
+    def __init__(self, finger):
+        self.tracks = (LOW_TRACK, snap(LOAD_BOTTOM + finger + 0.19))
+        self.vdd = snap(self.tracks[1] + 0.8)
 
 
 # Transistor rows
 
-class Unit:
-    """One PCell of a row, ng fingers of the given width and length."""
-
-    def __init__(self, finger, l, ng, gate, drain, source, dummy=False):
-        self.finger, self.l, self.ng = snap(finger), l, ng
-        self.gate, self.drain, self.source, self.dummy = gate, drain, source, dummy
+class Finger:
+    def __init__(self, drain, gate, source):
+        self.drain, self.gate, self.source = drain, gate, source
 
 
-def halves(device):
-    drain, gate, source = device.nets[:3]
-    finger = device.w / device.ng
-    first = (device.ng + 1) // 2
-    return [Unit(finger, device.l, n, gate, drain, source) for n in (first, device.ng - first) if n]
+def abba(a, b):
+    """Fingers of two devices as A B B A; with an odd count the larger halves go first."""
+    def halves(device):
+        first = (device.ng + 1) // 2
+        finger = Finger(*device.nets[:3])
+        return [finger] * first, [finger] * (device.ng - first)
+    a1, a2 = halves(a)
+    b1, b2 = halves(b)
+    return a1 + b1 + b2 + a2
 
 
-def dummy(unit, rail):
-    return Unit(unit.finger, unit.l, 1, rail, rail, rail, dummy=True)
+def chain(fingers):
+    """Diffusion segments [(column nets, fingers)]: neighbours share a column where their nets allow it."""
+    def grow(start, first):
+        columns = [start, first.drain if start == first.source else first.source]
+        for finger in fingers[len(done) + 1:]:
+            if columns[-1] not in (finger.source, finger.drain):
+                break
+            columns.append(finger.drain if columns[-1] == finger.source else finger.source)
+        return columns
 
-
-def abba(a, b, rail):
-    """Two devices as A B B A between dummies. With an odd finger count the larger halves come first,
-    so the centroids stay within half a finger of each other."""
-    first, second = halves(a), halves(b)
-    inner = first[:1] + second + first[1:]
-    return [dummy(inner[0], rail)] + inner + [dummy(inner[0], rail)]
-
-
-def unit_width(kit, kind, unit):
-    pcell = kit.cell(kind, w=um(unit.finger * unit.ng), l=um(unit.l), ng=str(unit.ng))
-    return max(b.width() for b in kit.boxes(pcell, ACTIV))
+    segments, done = [], []
+    while len(done) < len(fingers):
+        first = fingers[len(done)]
+        columns = max((grow(first.source, first), grow(first.drain, first)), key=len)
+        taken = fingers[len(done):len(done) + len(columns) - 1]
+        segments.append((columns, taken))
+        done += taken
+    return segments
 
 
 class Row:
-    """Pins of a drawn row in the parent's coordinates."""
+    """A drawn row: its columns as (Metal1 box, net), its fingers as (poly box, gate net), its active span."""
 
-    def __init__(self, trans, gates, drains, source, dummies, box):
-        self.gates = {net: b.transformed(trans) for net, b in gates.items()}
-        self.drains = {net: b.transformed(trans) for net, b in drains.items()}
-        self.source = source.transformed(trans)
-        self.dummies = [b.transformed(trans) for b in dummies]
-        self.box = box.transformed(trans)
+    def __init__(self):
+        self.columns, self.fingers = [], []
+        self.x0 = self.x1 = None
+        self.bottom = self.top = None
+
+    def of(self, net):
+        return [box for box, n in self.columns if n == net]
 
 
-def mos_row(kit, parent, name, kind, units, x, y, mirror=False, tracks=None, span=None, base=None):
-    """A row of units, gate bars above the actives.
+def draw_row(canvas, kind, segments, x, top, finger, length):
+    """Segments left to right with the tops of their actives at y = top."""
+    row = Row()
+    row.x0, row.top, row.bottom = x, top, snap(top - finger)
+    for columns, fingers in segments:
+        ng = len(fingers)
+        pcell = canvas.pcell(kind, w=um(finger * ng), l=um(length), ng=str(ng))
+        metal = [b for b in canvas.boxes(pcell, METAL1, x, row.bottom) if b.height() >= finger - 0.01]
+        poly = canvas.boxes(pcell, POLY, x, row.bottom)
+        if len(metal) != ng + 1 or len(poly) != ng:
+            raise RuntimeError(f"unexpected {kind} PCell for {ng} fingers")
+        canvas.place(pcell, x, row.bottom)
+        row.columns += list(zip(metal, columns))
+        row.fingers += [(p, f.gate) for p, f in zip(poly, fingers)]
+        x = max(b.right for b in canvas.boxes(pcell, ACTIV, x, 0.0))
+        row.x1 = x
+        x += GAP
+    return row
 
-    Pair and load rows (tracks None) get their drain tracks on Metal2 over the actives, the source bar
-    on Metal1 below, and each dummy tied by a strap below. Tail rows get a Metal2 source track over the
-    actives, one drain track a net below the row in the order of tracks, over span if given, and
-    dummies capped above. The gate bars start above base (the tallest finger if not given), so that
-    rows of different fingers side by side have their straps level. A mirrored row faces the other
-    way up."""
-    layout = kit.layout
-    row = Canvas(layout, layout.create_cell(name))
-    cursor = 0.0
-    placed = []
-    previous = None
-    for unit in units:
-        if unit is None:
-            cursor += unit_width(kit, kind, previous) + GAP
-            continue
-        pcell = kit.cell(kind, w=um(unit.finger * unit.ng), l=um(unit.l), ng=str(unit.ng))
-        row.place(pcell, cursor, 0.0)
-        shift = db.DVector(cursor, 0)
-        columns = [b.moved(shift) for b in kit.boxes(pcell, METAL1)]
-        fingers = [b.moved(shift) for b in kit.boxes(pcell, POLY)]
-        placed.append((unit, columns, fingers))
-        cursor += unit_width(kit, kind, unit) + GAP
-        previous = unit
-    width = cursor - GAP
-    span = span or (0.0, width)
-    tallest = base or max(u.finger for u, _, _ in placed)
-    lowest = min(u.finger for u, _, _ in placed)
-    real = [p for p in placed if not p[0].dummy]
 
-    # gate bars, narrowest span nearest the actives
-    spans = {}
-    for unit, _, fingers in real:
-        lo, hi = spans.get(unit.gate, (1e9, -1e9))
-        spans[unit.gate] = (min(lo, fingers[0].left), max(hi, fingers[-1].right))
-    order = sorted(spans, key=lambda net: spans[net][1] - spans[net][0])
-    gates = {}
-    for k, net in enumerate(order):
-        bottom = tallest + 0.3 + k * BAR_PITCH
-        middle = bottom + 0.18
-        lo, hi = spans[net]
-        for unit, _, fingers in real:
-            if order.index(unit.gate) > k and lo < fingers[0].left < hi:
-                raise ValueError(f"{name}: the gate bar of {net} crosses the fingers of {unit.gate}")
-            if unit.gate == net:
-                for f in fingers:
-                    row.box(POLY, f.left, unit.finger, f.right, bottom + 0.05)
-                    row.contact(f.center().x, middle)
-        row.box(POLY, lo - 0.15, bottom, hi + 0.15, bottom + 0.36)
-        gates[net] = row.box(METAL1, lo - 0.15, middle - 0.13, hi + 0.15, middle + 0.13)
+def gate_bar(canvas, row, net, side, gap=0.3, ends=False):
+    """A poly bar joining the fingers of a gate net, gap above (side +1) or below (side -1) the row. It gets
+    a Metal1 strap over its contacts, or with ends a contact beyond each end of the row only, so that
+    Metal1 can cross it. Returns the strap, or the two end pads."""
+    edge = row.top if side > 0 else row.bottom
+    near = edge + side * gap
+    far, middle = near + side * 0.36, near + side * 0.18
+    fingers = [poly for poly, gate in row.fingers if gate == net]
+    for poly in fingers:
+        canvas.box(POLY, poly.left, poly.top if side > 0 else poly.bottom, poly.right, near)
+    if ends:
+        xs = (row.x0 - 0.45, row.x1 + 0.45)
+        canvas.box(POLY, xs[0] - 0.15, near, xs[1] + 0.15, far)
+        pads = []
+        for xc in xs:
+            canvas.contact(xc, middle)
+            pads.append(canvas.box(METAL1, xc - 0.13, middle - 0.18, xc + 0.13, middle + 0.18))
+        return pads
+    for poly in fingers:
+        canvas.contact(poly.center().x, middle)
+    canvas.box(POLY, fingers[0].left, near, fingers[-1].right, far)
+    return canvas.hwire(METAL1, fingers[0].left - 0.08, fingers[-1].right + 0.08, middle)
 
-    if tracks is None:
-        nets = []
-        for unit, _, _ in real:
-            if unit.drain not in nets:
-                nets.append(unit.drain)
-        # Spread apart, because the coupling between complementary outputs counts twice in the delay.
-        thick = lowest >= 1.0
-        height, margin = (TRACK, 0.25) if thick else (0.2, 0.13)
-        step = (lowest - 2 * margin) / max(1, len(nets) - 1)
-        if len(nets) > 1 and step < height + 0.21:
-            raise ValueError(f"{name}: {len(nets)} drain tracks do not fit a {lowest} um finger")
-        levels = {net: snap(margin + j * step) if len(nets) > 1 else snap(lowest / 2) for j, net in enumerate(nets)}
+
+def drain_tracks(canvas, row, levels):
+    """A Metal2 track at each level {net: y} over the row, with a via on every column of the net."""
+    tracks = {}
+    for net, y in levels.items():
+        xs = [box.center().x for box in row.of(net)]
+        for xc in xs:
+            canvas.via1(xc, y)
+        tracks[net] = canvas.hwire(METAL2, min(xs) - 0.2, max(xs) + 0.2, y)
+    return tracks
+
+
+def straps(canvas, row, net, y):
+    """Every column of a net in Metal1 up or down to y."""
+    for box in row.of(net):
+        canvas.box(METAL1, box.left, box.bottom if y < box.bottom else box.top, box.right, y)
+
+
+def dummies(canvas, row, length, pad, end, via=False):
+    """A poly stripe beside each end of the row, with no active under it, contacted at y = pad and tied on
+    Metal1 to y = end, through a via there if via. Magic extracts these as wire, so they cost the
+    simulation nothing."""
+    for inner, outward in ((row.x0 - 0.07, -1), (row.x1 + 0.07, 1)):
+        outer = inner + outward * length
+        canvas.box(POLY, inner, min(row.bottom, pad - 0.15), outer, max(row.top, pad + 0.15))
+        middle = outer + outward * 0.2
+        canvas.box(POLY, inner, pad - 0.15, middle + outward * 0.15, pad + 0.15)
+        canvas.square(CONT, middle, pad, 0.08)
+        canvas.box(METAL1, middle - 0.13, min(pad, end) - 0.13, middle + 0.13, max(pad, end) + 0.13)
+        if via:
+            canvas.via1(middle, end)
+
+
+# Resistors
+
+def resistors(canvas, devices, x, bottom):
+    """rppd standing from y = bottom with the upper heads joined on Metal1. A matched pair is drawn as
+    A B B A halves where the kit's width allows, between poly stripes tied to the upper heads.
+    Returns the lower heads as (net, box), the upper bar and the right edge."""
+    if len(devices) == 2 and min(d.w for d in devices) / 2 >= 0.5:
+        a, b = devices
+        plan = [(a, a.w / 2), (b, b.w / 2), (b, b.w / 2), (a, a.w / 2)]
     else:
-        nets = tracks
-        height = TRACK
-        levels = {net: -0.55 - j * 0.5 for j, net in enumerate(nets)}
-
-    # drains
-    drains = {}
-    for net in nets:
-        xs = []
-        for unit, columns, _ in real:
-            if unit.drain == net:
-                for c in columns[1::2]:
-                    if tracks is not None:
-                        row.box(METAL1, c.left, levels[net], c.right, 0.0)
-                    row.via1(c.center().x, levels[net], height)
-                    xs.append(c.center().x)
-        if tracks is None:
-            drains[net] = row.hwire(METAL2, min(xs) - 0.2, max(xs) + 0.2, levels[net], height)
-        else:
-            drains[net] = row.hwire(METAL2, span[0], span[1], levels[net])
-
-    # sources and dummies
-    dummies = []
-    if tracks is None:
-        sources = []
-        for unit, columns, fingers in placed:
-            if unit.dummy:
-                for f in fingers:
-                    row.box(POLY, f.left, 0.0, f.right, -0.9)
-                    row.contact(f.center().x, -1.0)
-                dummies.append(row.box(METAL1, columns[0].left, -1.3, columns[-1].right, 0.0))
-            else:
-                for c in columns[0::2]:
-                    row.box(METAL1, c.left, -0.62, c.right, 0.0)
-                    sources.append(c)
-        source = row.box(METAL1, min(c.left for c in sources), -0.62, max(c.right for c in sources), -0.32)
-    else:
-        half = min(0.3, lowest / 2 - 0.2)
-        for unit, columns, fingers in placed:
-            taps = columns if unit.dummy else columns[0::2]
-            for c in taps:
-                row.via1(c.center().x, lowest / 2)
-            if unit.dummy:
-                middle = tallest + 0.48
-                for f in fingers:
-                    row.box(POLY, f.left, unit.finger, f.right, middle + 0.1)
-                    row.contact(f.center().x, middle)
-                dummies.append(row.box(METAL1, columns[0].left, 0.0, columns[-1].right, middle + 0.13))
-        source = row.hwire(METAL2, span[0] - 0.6, span[1] + 0.6, lowest / 2, 2 * half)
-    top = tallest + 0.3 + len(order) * BAR_PITCH
-    bottom = -1.3 if tracks is None else levels[nets[-1]] - 0.2
-    trans = parent.place(row.cell, x, y, mirror)
-    return Row(trans, gates, drains, source, dummies, db.DBox(0, bottom, width, top))
+        plan = [(d, d.w) for d in devices]
+    ends = len(devices) == 2
+    top = bottom + plan[0][0].l
+    side = plan[0][1]
+    cursor = x + (side + DUMMY_GAP if ends else 0.0)
+    heads = []
+    for device, width in plan:
+        pcell = canvas.pcell("rppd", w=um(width), l=um(device.l), b="0")
+        canvas.place(pcell, cursor, bottom)
+        low = min(canvas.boxes(pcell, METAL1, cursor, bottom), key=lambda b: b.bottom)
+        heads.append((device.nets[1], low))
+        cursor += width + RES_GAP
+    right = cursor - RES_GAP
+    centres = [x + side / 2, right + DUMMY_GAP + side / 2] if ends else []
+    for xc in centres:
+        canvas.box(POLY, xc - side / 2, bottom, xc + side / 2, top + 0.43)
+        canvas.contact(xc, top + 0.28)
+    left = centres[0] if ends else heads[0][1].center().x
+    end = centres[-1] if ends else heads[-1][1].center().x
+    bar = canvas.box(METAL1, min(left - 0.13, heads[0][1].left), top + 0.13, max(end + 0.13, heads[-1][1].right),
+                     top + 0.43)
+    return heads, bar, right + (DUMMY_GAP + side if ends else 0.0)
 
 
-# Rails
-
-def ptap_rail(kit, canvas, x0, x1, y):
-    """Metal1 rail on a substrate tie strip, centred on y."""
-    canvas.place(kit.cell("ptap1", w=um(x1 - x0), l=um(RAIL)), x0, y - RAIL / 2)
-    return canvas.hwire(METAL1, x0, x1, y, RAIL_WIDTH)
-
-
-def ntap_rail(kit, canvas, x0, x1, y):
-    canvas.place(kit.cell("ntap1", w=um(x1 - x0), l=um(RAIL)), x0, y - RAIL / 2)
-    return canvas.hwire(METAL1, x0, x1, y, RAIL_WIDTH)
-
-
-# Columns of the upper part
-
-class Levels:
-    """Heights shared by every column, from the bottom of the pair actives."""
-
-    def __init__(self, pair_finger, load_finger, low_finger):
-        self.pair_top = pair_finger
-        self.shield_low = pair_finger + 0.3 + 2 * BAR_PITCH + 0.3
-        self.vp = self.shield_low + PITCH
-        self.shield_high = self.vp + PITCH
-        self.load_gate = self.shield_high + PITCH
-        self.vdd = self.load_gate + 0.48 + load_finger + 1.6 + RAIL_WIDTH / 2
-        self.low = -(low_finger + 2.5)
-        self.vss = self.low - 1.6 - RAIL_WIDTH / 2
-
+# Columns
 
 class Column:
-    """A drawn column and what it leaves for the wiring around it."""
-
-    def __init__(self, left, right, connectors, rows):
-        self.left = left
-        self.right = right
-        self.connectors = connectors
-        self.rows = rows
+    def __init__(self, **parts):
+        self.__dict__.update(parts)
 
 
-def connect(canvas, x, tracks):
-    """A Metal3 connector at x through Metal2 tracks, each stretched to it."""
-    for track in tracks:
-        canvas.box(METAL2, min(track.left, x - 0.2), track.bottom, max(track.right, x + 0.2), track.top)
-        canvas.via2(x, track.center().y, track.height())
-    ys = [t.center().y for t in tracks]
-    return canvas.vwire(METAL3, x, min(ys) - 0.2, max(ys) + 0.2)
+def pair(canvas, a, b, x, order):
+    """An ABBA pair under y = 0, the inner fingers' bar above it and the outer fingers' bar below it, so that
+    neither gate runs far over the field. order names the outputs on the upper and the lower Metal2 track.
+    The sources are joined on Metal2 under the lower bar. Returns the row, the gate pads by net, the
+    tracks and the source track."""
+    row = draw_row(canvas, "nmos", chain(abba(a, b)), x, 0.0, a.finger, a.l)
+    bars = {b.nets[1]: [gate_bar(canvas, row, b.nets[1], 1)],
+            a.nets[1]: gate_bar(canvas, row, a.nets[1], -1, 0.4, ends=True)}
+    tracks = drain_tracks(canvas, row, {order[0]: -0.25, order[1]: snap(0.25 - a.finger)})
+    y = snap(row.bottom - SOURCE_DEPTH)
+    sources = row.of(a.nets[2])
+    straps(canvas, row, a.nets[2], y - 0.105)
+    for box in sources:
+        canvas.via1(box.center().x, y)
+    source = canvas.hwire(METAL2, sources[0].center().x - 0.2, sources[-1].center().x + 0.2, y)
+    dummies(canvas, row, a.l, SHIELD_LOW - 0.3, SHIELD_LOW, via=True)
+    return row, bars, tracks, source
 
 
-def reach(canvas, strap, connector):
-    """A gate strap stretched to a Metal3 connector, the connector stretched to the strap."""
-    x, y = connector.center().x, strap.center().y
-    canvas.box(METAL1, min(strap.left, x - 0.2), strap.bottom, max(strap.right, x + 0.2), strap.top)
-    canvas.stack(x, y)
-    if not connector.bottom < y < connector.top:
-        canvas.vwire(METAL3, x, min(y - 0.2, connector.bottom), max(y + 0.2, connector.top))
-
-
-def load_row(kit, canvas, name, x, levels, a, b, vdd):
-    """PMOS loads on VP, mirrored so that their gate bar faces the VP line below."""
-    units = abba(a, b, vdd)
-    load = mos_row(kit, canvas, name, "pmos", units, x, levels.load_gate + 0.48 + units[1].finger, mirror=True)
-    for strap in load.dummies + [load.source]:
-        canvas.box(METAL1, strap.left, strap.bottom, strap.right, levels.vdd)
-    strap = load.gates[a.nets[1]]
-    for xv in (strap.left + 0.2, snap(strap.center().x)):
-        canvas.vwire(METAL1, xv, levels.vp, strap.center().y, TRACK)
-        canvas.via1(xv, levels.vp)
-    return load
-
-
-def tie_dummies(kit, canvas, row, below=None, rail=None):
-    """Each dummy strap onto a substrate tie just under it, onto the dummy of the row below, or down
-    to the VSS rail."""
-    for k, strap in enumerate(row.dummies):
-        if below is not None or rail is not None:
-            bottom = below.dummies[k].top if below is not None else rail
-            canvas.box(METAL1, strap.left, bottom, strap.right, strap.bottom)
-            continue
-        width = max(RAIL, snap(strap.width()))
-        x0, y0 = snap(strap.center().x - width / 2), snap(strap.bottom - 0.15 - RAIL)
-        canvas.place(kit.cell("ptap1", w=um(width), l=um(RAIL)), x0, y0)
-        canvas.box(METAL1, strap.left, y0 + 0.1, strap.right, strap.bottom)
-
-
-def tie_shields(canvas, row, levels):
-    """The VSS lines beside VP tied to the right dummy of a pair row."""
-    strap = row.dummies[-1]
-    canvas.box(METAL1, strap.left, strap.top, strap.right, levels.shield_high + 0.15)
-    for y in (levels.shield_low, levels.shield_high):
-        canvas.via1(strap.center().x, y)
-
-
-def resistor_pair(kit, canvas, a, b, x, y):
-    """Two rppd resistors as A B B A between dummies, standing with their bodies from y up. Each is split
-    into two of half the width in parallel where the kit's least width allows, else drawn whole as A B.
-    Returns (device or None, lower head, upper head) for each, and the right edge."""
-    split = min(a.w, b.w) / 2 >= 0.5
-    plan = [None, a, b, b, a, None] if split else [None, a, b, None]
-    cursor = x
-    heads = []
-    for device in plan:
-        template = device or a
-        width = template.w / 2 if split else template.w
-        pcell = kit.cell("rppd", w=um(width), l=um(template.l), b="0")
-        canvas.place(pcell, cursor, y)
-        low, high = [h.moved(db.DVector(cursor, y)) for h in kit.boxes(pcell, METAL1)]
-        if device is None:
-            canvas.box(METAL1, low.left, low.bottom, low.left + 0.16, high.top)
-        heads.append((device, low, high))
-        cursor += width + 0.4 + RESISTOR_SPACE
-    return heads, cursor - RESISTOR_SPACE
-
-
-def draw_pullups(kit, canvas, resistors, x, levels, vdd):
-    """Resistors from the outputs to VDD, standing above the VDD rail and outside the well. The lower
-    heads take the outputs, so that the output wiring stays short, and the upper heads meet a VDD bar
-    that comes down to the rail through the dummies. Returns a Metal2 track for each output, and the
-    right edge."""
-    outputs = {r.name: next(n for n in r.nets[:2] if n != vdd) for r in resistors}
-    track_y = {net: snap(levels.vdd + RAIL_WIDTH / 2 + 0.45 + k * 0.8) for k, net in enumerate(outputs.values())}
-    heads, right = resistor_pair(kit, canvas, *resistors, x, snap(max(track_y.values()) + 0.96))
-    xs = {}
-    for device, low, high in heads:
-        if device is None:
-            canvas.box(METAL1, low.left, low.top, low.right, levels.vdd)
-            continue
-        net = outputs[device.name]
-        canvas.vwire(METAL1, low.center().x, track_y[net], low.top, 0.2)
-        canvas.via1(low.center().x, track_y[net])
-        xs.setdefault(net, []).append(low.center().x)
-    canvas.box(METAL1, heads[0][2].left, heads[0][2].bottom, heads[-1][2].right, heads[0][2].top)
-    return {net: canvas.hwire(METAL2, min(v) - 0.2, max(v) + 0.2, track_y[net]) for net, v in xs.items()}, right
-
-
-def draw_stage(kit, canvas, cell, name, x, levels, nets):
-    """An scl_buf: ABBA pair under ABBA loads, output connectors at its right side. Resistors in the
-    cell, if any, are pull-ups from the outputs to VDD, drawn above the VDD rail."""
-    parts = {key: device.renamed(nets) for key, device in cell.devices.items()}
-    pair = mos_row(kit, canvas, f"{name}_pair", "nmos", abba(parts["xm1"], parts["xm2"], nets["VSS"]), x, 0.0,
-                   base=levels.pair_top)
-    load = load_row(kit, canvas, f"{name}_load", x, levels, parts["xl1"], parts["xl2"], nets["VDD"])
-    tie_dummies(kit, canvas, pair)
-    tie_shields(canvas, pair, levels)
-    right = max(pair.box.right, load.box.right)
-    outputs = [nets["OUTP"], nets["OUTN"]]
-    tracks = {net: [pair.drains[net], load.drains[net]] for net in outputs}
-    resistors = sorted((v for v in parts.values() if v.model == "rppd"), key=lambda v: v.name)
-    if resistors:
-        pullups, edge = draw_pullups(kit, canvas, resistors, x, levels, nets["VDD"])
+def loads(canvas, pmos, rppd, x, outputs, heights):
+    """PMOS loads on VP, if any, and rppd beside them, with the outputs on Metal2 at the load track
+    heights. Returns the tracks by net, the lower heads, the resistors' upper bar and the right edge."""
+    levels = dict(zip(outputs, heights.tracks))
+    vdd = heights.vdd
+    xs = {net: [] for net in outputs}
+    right = x
+    if pmos:
+        a, b = pmos
+        row = draw_row(canvas, "pmos", chain(abba(a, b)), x + 0.75, LOAD_BOTTOM + a.finger, a.finger, a.l)
+        gate = gate_bar(canvas, row, a.nets[1], -1, 0.6)
+        for xv in (gate.left + 0.2, gate.right - 0.2):
+            canvas.vwire(METAL1, xv, VP_Y, gate.center().y, TRACK)
+            canvas.via1(xv, VP_Y)
+        straps(canvas, row, "VDD", vdd - 0.5)
         for net in outputs:
-            tracks[net].append(pullups[net])
-        right = max(right, edge)
-    connectors = {net: connect(canvas, right + 0.6 + k * SPREAD, tracks[net]) for k, net in enumerate(outputs)}
-    return Column(x, right + 0.6 + SPREAD, connectors, {"pair": pair, "load": load})
+            straps(canvas, row, net, levels[net] + (0.105 if levels[net] > LOAD_BOTTOM else -0.105))
+            for box in row.of(net):
+                canvas.via1(box.center().x, levels[net])
+                xs[net].append(box.center().x)
+        dummies(canvas, row, a.l, vdd - 0.62, vdd - 0.4)
+        well = (x, row.x1 + 0.75)
+        canvas.box(NWELL, well[0], VP_Y + 0.65, well[1], vdd + 0.75)
+        canvas.place(canvas.pcell("ntap1", w=um(snap(well[1] - well[0] - 0.6)), l="0.78u"), well[0] + 0.3,
+                     vdd - 0.39)
+        right = well[1] + 0.6
+    heads, bar, edge = resistors(canvas, rppd, right, RES_BOTTOM)
+    for net, low in heads:
+        if net in levels:
+            canvas.box(METAL1, low.center().x - 0.1, min(levels[net] - 0.105, low.bottom), low.center().x + 0.1,
+                       max(levels[net] + 0.105, low.top))
+            canvas.via1(low.center().x, levels[net])
+            xs[net].append(low.center().x)
+    tracks = {net: canvas.hwire(METAL2, min(v) - 0.2, max(v) + 0.2, levels[net]) for net, v in xs.items()}
+    return tracks, heads, bar, edge
 
 
-def draw_nand(kit, canvas, cell, name, x, levels, nets):
-    """The stacked NAND: upper pair on L, lower pair on D below it, loads on top and pull-ups above
-    the VDD rail if the cell has them."""
-    parts = {key: device.renamed(nets) for key, device in cell.devices.items()}
-    upper = mos_row(kit, canvas, f"{name}_upper", "nmos", abba(parts["xm1"], parts["xm2"], nets["VSS"]), x, 0.0,
-                    base=levels.pair_top)
-    lower = mos_row(kit, canvas, f"{name}_lower", "nmos", abba(parts["xm3"], parts["xm4"], nets["VSS"]), x,
-                    levels.low)
-    load = load_row(kit, canvas, f"{name}_load", x, levels, parts["xl1"], parts["xl2"], nets["VDD"])
-    for above, below in zip(upper.dummies, lower.dummies):
-        if abs(above.left - below.left) > 0.01 or abs(above.right - below.right) > 0.01:
-            raise ValueError(f"{name}: the pair rows must have the same finger plan")
-    tie_dummies(kit, canvas, lower, rail=levels.vss)
-    tie_dummies(kit, canvas, upper, below=lower)
-    tie_shields(canvas, upper, levels)
+def vdd_tie(canvas, bar, x, vdd):
+    """Upper resistor heads down to the VDD rail at y = vdd on Metal2 at x."""
+    canvas.box(METAL1, bar.left, bar.bottom, x + 0.2, bar.top)
+    canvas.via1(x, bar.center().y)
+    canvas.vwire(METAL2, x, vdd, bar.center().y)
+    canvas.via1(x, vdd)
 
+
+def draw_column(canvas, a, b, pmos, rppd, x, order, heights):
+    """A pair with its loads above, as in scl_buf and in each half of the input gate."""
+    row, bars, tracks, source = pair(canvas, a, b, x, order)
+    load_tracks, _, bar, edge = loads(canvas, pmos, rppd, x, order, heights)
+    right = max(row.x1, edge)
+    if rppd[0].nets[0] == "VDD":
+        vdd_tie(canvas, bar, right + 0.3, heights.vdd)
+        right += 0.6
+    return Column(x0=x, right=right, row=row, bars=bars, tracks=tracks, loads=load_tracks, top=bar, source=source)
+
+
+def riser(canvas, x, pair_track, load_track):
+    """An output from its pair track up to its load track on Metal3."""
+    for track in (pair_track, load_track):
+        canvas.box(METAL2, min(track.left, x - 0.2), track.bottom, max(track.right, x + 0.2), track.top)
+    return canvas.jog(x, pair_track.center().y, load_track.center().y)
+
+
+def reach(canvas, pads, x):
+    """The gate pad nearest to x stretched to x on Metal1."""
+    pad = min(pads, key=lambda p: abs(p.center().x - x))
+    canvas.box(METAL1, min(pad.left, x - 0.2), pad.bottom, max(pad.right, x + 0.2), pad.top)
+    return pad.center().y
+
+
+def link(canvas, tracks, bars, order, x):
+    """Outputs to the gates of the neighbouring column in the gap between them: order names the nets for
+    the inner and the outer fingers, whose jogs go at x and at x + JOG."""
+    for k, net in enumerate(order):
+        xj = snap(x + k * JOG)
+        track = tracks[net]
+        canvas.box(METAL2, min(track.left, xj - 0.2), track.bottom, max(track.right, xj + 0.2), track.top)
+        canvas.jog(xj, track.center().y, reach(canvas, bars[net], xj), high="stack")
+
+
+def ties(canvas, bars, order, x, levels, rail):
+    """Gates to fixed levels {net: y} on Metal3, the inner fingers' jog at x and the outer's at x + JOG.
+    A jog ends on a Metal1 rail if rail is true, else on a Metal2 line."""
+    for k, net in enumerate(order):
+        xj = snap(x + k * JOG)
+        canvas.jog(xj, reach(canvas, bars[net], xj), levels[net], low="stack", high="stack" if rail else "via2")
+
+
+def draw_nand(canvas, parts, x, heights):
+    """The NAND as its upper pair (on L) and its lower pair (on D) side by side, loads above both."""
+    y, yb, cu = parts["xm1"].nets[0], parts["xm2"].nets[0], parts["xm1"].nets[2]
+    upper, bars, tracks, source = pair(canvas, parts["xm1"], parts["xm2"], x, (yb, y))
+    xj = snap(upper.x1 + 0.9)
+    lower, lower_bars, lower_tracks, lower_source = pair(canvas, parts["xm3"], parts["xm4"], xj + JOG, (yb, cu))
     # common node of the pairs
-    middle = parts["xm1"].nets[2]
-    xm = upper.source.center().x - 1.0
-    canvas.stack(xm, upper.source.center().y)
-    canvas.vwire(METAL3, xm, lower.drains[middle].bottom, upper.source.center().y)
-    canvas.via2(xm, lower.drains[middle].center().y)
+    canvas.box(METAL2, source.left, source.bottom, xj + 0.2, source.top)
+    canvas.box(METAL2, xj - 0.2, lower_tracks[cu].bottom, lower_tracks[cu].right, lower_tracks[cu].top)
+    canvas.jog(xj, source.center().y, lower_tracks[cu].center().y)
+    canvas.box(METAL2, tracks[yb].left, tracks[yb].bottom, lower_tracks[yb].right, tracks[yb].top)
 
-    right = max(upper.box.right, lower.box.right, load.box.right)
-    y, yb = nets["Y"], nets["YB"]
-    tracks = {y: [upper.drains[y], load.drains[y]], yb: [lower.drains[yb], upper.drains[yb], load.drains[yb]]}
-    resistors = sorted((v for v in parts.values() if v.model == "rppd"), key=lambda v: v.name)
-    if resistors:
-        pullups, edge = draw_pullups(kit, canvas, resistors, x, levels, nets["VDD"])
-        for net in (y, yb):
-            tracks[net].append(pullups[net])
-        right = max(right, edge)
-    connectors = {net: connect(canvas, right + 0.6 + k * SPREAD, tracks[net]) for k, net in enumerate((y, yb))}
-    return Column(x, right + 0.6 + SPREAD, connectors, {"pair": upper, "lower": lower, "load": load})
+    load_tracks, _, bar, edge = loads(canvas, [parts["xl1"], parts["xl2"]], [parts["xr1"], parts["xr2"]], x,
+                                      (y, yb), heights)
+    right = max(lower.x1, edge)
+    vdd_tie(canvas, bar, right + 0.3, heights.vdd)
+    outputs = {y: riser(canvas, x + 0.25, tracks[y], load_tracks[y]),
+               yb: riser(canvas, lower.x0 + 0.25, lower_tracks[yb], load_tracks[yb])}
+    return Column(x0=x, right=right + 0.6, bars=bars, lower_bars=lower_bars, outputs=outputs,
+                  sources={parts["xm3"].nets[2]: lower_source})
 
 
-def drop(canvas, bar, tracks, offset=0.0):
-    """A source bar down to the drain tracks of its tail on Metal3."""
-    x = snap(bar.center().x + offset)
-    for track in tracks:
-        if not track.left + 0.2 < x < track.right - 0.2:
-            raise ValueError("a tail node lies outside its tail's drain track")
-        canvas.via2(x, track.center().y, track.height())
-    canvas.stack(x, bar.center().y)
-    canvas.vwire(METAL3, x, min(t.center().y for t in tracks) - 0.15, bar.center().y)
+# Tail row
 
-
-def draw_ingate(kit, canvas, cell, name, x, levels, nets):
-    """Input gate: the shifted pair on rppd loads under the shift resistor, then the unshifted pair on
-    pull-ups above the VDD rail, both ABBA rows on A and AB. Their VNF tails share one row in the lower
-    rows, the larger split around the smaller."""
-    parts = {key: device.renamed(nets) for key, device in cell.devices.items()}
-    vdd, vss, gates = nets["VDD"], nets["VSS"], (nets["A"], nets["AB"])
-
-    # roles from the netlist
-    pairs, tails = {}, []
-    for device in parts.values():
-        if device.model != "sg13_lv_nmos":
-            continue
-        if device.nets[1] in gates:
-            pairs.setdefault(device.nets[2], [None, None])[gates.index(device.nets[1])] = device
-        else:
-            tails.append(device)
-    resistors = [v for v in parts.values() if v.model == "rppd"]
-    outputs = {p.nets[0] for pair in pairs.values() for p in pair}
-    pullups = sorted((r for r in resistors if vdd in r.nets[:2] and set(r.nets[:2]) & outputs), key=lambda r: r.name)
-    shift = next(r for r in resistors if vdd in r.nets[:2] and r not in pullups)
-    common = next(n for n in shift.nets[:2] if n != vdd)
-    loads = sorted((r for r in resistors if common in r.nets[:2] and r is not shift), key=lambda r: r.name)
-    shifted = next(s for s, p in pairs.items() if p[0].nets[0] in {n for r in loads for n in r.nets[:2]})
-    plain = next(s for s in pairs if s != shifted)
-
-    # shifted pair on its rppd loads
-    pcell = kit.cell("rppd", w=um(shift.w), l=um(shift.l), b="0")
-    x_vdd = snap(x + 0.3)
-    finger = snap(pairs[shifted][0].w / pairs[shifted][0].ng)
-    heads, edge = resistor_pair(kit, canvas, *loads, x_vdd + 0.6 + shift.w + 0.4 + RESISTOR_SPACE, snap(finger + 0.6))
-    pair = mos_row(kit, canvas, f"{name}_shifted", "nmos", abba(*pairs[shifted], vss), snap(edge + 1.0), 0.0,
-                   base=levels.pair_top)
-    for device, low, high in heads:
-        if device is not None:
-            track = pair.drains[next(n for n in device.nets[:2] if n != common)]
-            canvas.box(METAL2, low.center().x - 0.2, track.bottom, track.left, track.top)
-            canvas.vwire(METAL1, low.center().x, track.center().y, low.top, 0.2)
-            canvas.via1(low.center().x, track.center().y)
-    y_shift = snap(heads[0][2].bottom - (shift.l + 0.13))
-    canvas.place(pcell, x_vdd + 0.6, y_shift)
-    low, high = [b.moved(db.DVector(x_vdd + 0.6, y_shift)) for b in kit.boxes(pcell, METAL1)]
-    canvas.box(METAL1, high.left, high.bottom, heads[-1][2].right, high.top)
-    canvas.box(METAL1, x_vdd - 0.15, low.bottom, low.right, low.top)
-    canvas.vwire(METAL1, x_vdd, low.bottom, levels.vdd)
-    tie_dummies(kit, canvas, pair)
-    connectors = {}
-    right = pair.box.right
-    for k, device in enumerate(pairs[shifted]):
-        connectors[device.nets[0]] = connect(canvas, right + 0.6 + k * SPREAD, [pair.drains[device.nets[0]]])
-
-    # unshifted pair on pull-ups
-    x_plain = snap(right + 0.6 + SPREAD + 1.0)
-    second = mos_row(kit, canvas, f"{name}_plain", "nmos", abba(*pairs[plain], vss), x_plain, 0.0,
-                     base=levels.pair_top)
-    tie_dummies(kit, canvas, second)
-    for net in gates:
-        a, b = pair.gates[net], second.gates[net]
-        canvas.box(METAL1, a.left, a.bottom, b.right, a.top)
-    right = second.box.right
-    pulls, edge = draw_pullups(kit, canvas, pullups, x_plain, levels, vdd)
-    right = max(right, edge)
-    for k, device in enumerate(pairs[plain]):
-        net = device.nets[0]
-        connectors[net] = connect(canvas, right + 0.6 + k * SPREAD, [second.drains[net], pulls[net]])
-
-    # VNF tails in the lower rows
-    big, small = sorted(tails, key=lambda t: -t.ng)
-    units = halves(big)
-    middle = Unit(small.w / small.ng, small.l, small.ng, small.nets[1], small.nets[0], small.nets[2])
-    units = units[:1] + [middle] + units[1:]
-    units = [dummy(units[0], vss)] + units + [dummy(units[0], vss)]
-    centre = sum(unit_width(kit, "nmos", u) + GAP for u in units[:2]) + unit_width(kit, "nmos", units[2]) / 2
-    x_tail = snap(second.source.center().x - centre)
-    lower = mos_row(kit, canvas, f"{name}_tails", "nmos", units, x_tail, levels.low)
-    tie_dummies(kit, canvas, lower, rail=levels.vss)
-    canvas.box(METAL1, lower.source.left, lower.source.bottom, lower.source.right, levels.vss)
-    drop(canvas, pair.source, [lower.drains[big.nets[0]]])
-    drop(canvas, second.source, [lower.drains[small.nets[0]]])
-    return Column(x, right + 0.6 + SPREAD, connectors, {"pair": pair, "plain": second, "tail": lower})
-
-
-# Tail array
-
-def centroid_plan(counts):
-    """Slots of a two-row array of single-finger tail units, as {(row, column): net}.
-
-    Slot (0, c) pairs with (1, n - 1 - c), its mirror through the centre, and each pair goes to one
-    tail, dealt in turn along the row so that every tail spreads over the whole array. The last unit
-    of a tail with an odd count goes to a pair next to the centre, which it shares with another odd
-    tail, or with an empty slot."""
+def mirror_plan(counts):
+    """Slots of a row of single tail fingers, mirror-symmetric about its centre: each tail takes pairs of
+    slots dealt in turn from the ends inwards, and a tail with an odd count takes the centre."""
     total = sum(counts.values())
-    columns = (total + 1) // 2
     odd = [net for net, n in counts.items() if n % 2]
-    if len(odd) % 2:
-        odd.append(None)
-    by_distance = sorted(range(columns), key=lambda c: (abs(c - (columns - 1) / 2), c))
-    centre = sorted(by_distance[: len(odd) // 2])
-    plan = {}
-    for c, a, b in zip(centre, odd[0::2], odd[1::2]):
-        plan[(0, c)], plan[(1, columns - 1 - c)] = a, b
+    if len(odd) != total % 2:
+        raise ValueError("only one tail may have an odd finger count")
+    slots = [None] * total
+    if odd:
+        slots[total // 2] = odd[0]
     need = {net: n // 2 for net, n in counts.items()}
     given = dict.fromkeys(counts, 0)
-    rest = [c for c in range(columns) if c not in centre]
-    for step, c in enumerate(rest, 1):
-        net = max(need, key=lambda k: need[k] * step / len(rest) - given[k])
+    half = total // 2
+    for step in range(1, half + 1):
+        net = max(need, key=lambda k: need[k] * step / half - given[k])
         given[net] += 1
-        plan[(0, c)] = plan[(1, columns - 1 - c)] = net
-    return columns, plan
+        slots[step - 1] = slots[total - step] = net
+    return slots
 
 
-class Array:
-    def __init__(self, rows, vn, shields, box):
-        self.rows = rows
-        self.vn = vn
-        self.shields = shields
-        self.box = box
+def tail_segments(slots, gate):
+    """Neighbouring fingers share their source in pairs from the centre outwards, mirrored about the centre,
+    whose finger stands alone if the count is odd."""
+    total, half = len(slots), len(slots) // 2
+    cuts = ([0] if half % 2 else []) + list(range(half % 2, half, 2))
+    cuts += [half] if total % 2 else []
+    cuts += list(range(total - half, total - half % 2, 2)) + ([total - 1] if half % 2 else [])
+    segments = []
+    for start, stop in zip(cuts, cuts[1:] + [total]):
+        group = slots[start:stop]
+        columns = ["VSS"] + group if len(group) == 1 and start > half else [group[0], "VSS"] + group[1:]
+        segments.append((columns, [Finger(net, gate, "VSS") for net in group]))
+    return segments
 
 
-def draw_tails(kit, canvas, tails, reach_x, top, vss):
-    """Every VN tail in one common-centroid array of two rows below y = top, drain tracks outside,
-    gate bars facing the VN line between the rows. tails is {drain net: device}, and the drain tracks
-    cover reach_x, where the tail nodes come down. VN leaves at the left end between its shields."""
-    columns, plan = centroid_plan({net: device.ng for net, device in tails.items()})
-    nets = list(tails)
-    template = next(iter(tails.values()))
-    gate = template.nets[1]
-    unit = Unit(template.w / template.ng, template.l, 1, gate, vss, vss)
-    width = (columns + 2) * (unit_width(kit, "nmos", unit) + GAP) - GAP
-    x = snap((reach_x[0] + reach_x[1] - width) / 2)
-    span = (min(0.0, snap(reach_x[0] - x - 0.3)), max(width, snap(reach_x[1] - x + 0.3)))
-    rows = []
-    for r in (0, 1):
-        units = []
-        for c in range(columns):
-            net = plan[(r, c)]
-            device = tails.get(net)
-            units.append(Unit(device.w / device.ng, device.l, 1, gate, net, vss) if device else None)
-        end = dummy(Unit(template.w / template.ng, template.l, 1, gate, vss, vss), vss)
-        rows.append([end] + units + [end])
+def draw_tails(canvas, tails, drops, x, rail):
+    """The tail row under the line: the input gate's two VNF tails at its ends and every VN tail between
+    them in one mirror-symmetric group. tails is {drain net: device} in the order left VNF, VN tails,
+    right VNF; drops is {drain net: (x, y)} where each tail node comes down. Returns the VN and VNF
+    line heights and the three groups."""
+    top = snap(rail - 0.8)
+    devices = list(tails.values())
+    vnf = [devices[0], devices[-1]]
+    vn = devices[1:-1]
+    groups = []
+    first = vnf[0]
+    groups.append(draw_row(canvas, "nmos", chain([Finger(*first.nets[:3])] * first.ng), x, top, first.finger,
+                           first.l))
+    slots = mirror_plan({d.nets[0]: d.ng for d in vn})
+    x = groups[-1].x1 + 3.0
+    groups.append(draw_row(canvas, "nmos", tail_segments(slots, vn[0].nets[1]), x, top, vn[0].finger, vn[0].l))
+    last = vnf[1]
+    groups.append(draw_row(canvas, "nmos", chain([Finger(*last.nets[:3])] * last.ng), groups[-1].x1 + 3.0, top,
+                           last.finger, last.l))
 
-    finger = max(u.finger for row in rows for u in row if u)
-    reach_out = 0.55 + (len(nets) - 1) * 0.5 + 0.13
-    y1 = snap(top - 0.4 - reach_out)
-    strap1 = y1 - finger - 0.48
-    strap0 = strap1 - 4 * PITCH
-    y0 = strap0 - finger - 0.48
-    upper = mos_row(kit, canvas, "tails_upper", "nmos", rows[1], x, y1, mirror=True, tracks=nets, span=span)
-    lower = mos_row(kit, canvas, "tails_lower", "nmos", rows[0], x, y0, tracks=nets, span=span)
+    gates = []
+    for row, device in zip(groups, (first, vn[0], last)):
+        straps(canvas, row, "VSS", rail - 0.5)
+        dummies(canvas, row, device.l, rail - 0.62, rail - 0.4)
+        gates.append(gate_bar(canvas, row, device.nets[1], -1))
+    vn_y = snap(gates[1].center().y - 1.4)
+    vnf_y = vn_y - 1.2
 
-    # VN line and VSS shields
-    y_vn = strap1 - 2 * PITCH
-    vn = canvas.hwire(METAL2, x, x + width, y_vn, WIRE)
-    left, right = x + span[0] - 0.9, x + span[1] + 0.9
-    shields = [canvas.hwire(METAL2, left - 0.4, right + 0.4, y, WIRE) for y in (y_vn - PITCH, y_vn + PITCH)]
-    bar = lower.gates[gate]
-    for xv in [bar.left + 0.3 + k * 10.0 for k in range(int((bar.width() - 0.6) / 10.0) + 1)] + [bar.right - 0.3]:
-        canvas.vwire(METAL1, xv, strap0, strap1, TRACK)
-        canvas.via1(xv, y_vn)
-    bottom = y0 - reach_out - 0.4 - RAIL_WIDTH / 2
-    ptap_rail(kit, canvas, left - 1.0, right + 1.0, bottom)
-    ends = [(right, bottom, top + RAIL_WIDTH / 2), (left, bottom, y_vn - PITCH),
-            (left, y_vn + PITCH, top + RAIL_WIDTH / 2)]
-    for xe, ya, yb in ends:
-        canvas.vwire(METAL2, xe, ya, yb, 0.8)
-    for xe, y in ((left, bottom), (right, bottom), (left, top + 0.45), (right, top + 0.45)):
-        canvas.via1(xe, y)
-    return Array({"upper": upper, "lower": lower}, vn, shields,
-                 db.DBox(left - 1.0, bottom - RAIL_WIDTH / 2, right + 1.0, top))
+    # drain tracks, the input gate's two sharing the first level
+    levels = {net: top - 0.4 - TAIL_PITCH * (k + 1) for k, net in enumerate(d.nets[0] for d in vn)}
+    tracks = drain_tracks(canvas, groups[1], levels)
+    for row, device in ((groups[0], first), (groups[2], last)):
+        tracks.update(drain_tracks(canvas, row, {device.nets[0]: top - 0.4}))
+    for net, (xd, yd) in drops.items():
+        track = tracks[net]
+        canvas.box(METAL2, min(track.left, xd - 0.2), track.bottom, max(track.right, xd + 0.2), track.top)
+        canvas.jog(xd, yd, track.center().y)
+
+    # gate lines
+    strap = gates[1]
+    for xv in [strap.left + 0.3 + 10.0 * k for k in range(int(strap.width() / 10.0) + 1)] + [strap.right - 0.3]:
+        canvas.vwire(METAL1, xv, vn_y, strap.center().y, TRACK)
+        canvas.via1(xv, vn_y)
+    for strap in (gates[0], gates[2]):
+        canvas.vwire(METAL1, strap.center().x, vnf_y, strap.center().y, TRACK)
+        canvas.via1(strap.center().x, vnf_y)
+    return vn_y, vnf_y, groups
+
+
+# Bias block and core
+
+def place_bias(layout, canvas, west, top):
+    """The replica_bias cell turned by 180 degrees, so that its port edge faces west at x = west, with its
+    top at y = top. Returns its ports as {net: (layer, DBox)} and the height of every port of that edge."""
+    cell, found = draw_replica_bias(layout)
+    ports = {net: (tuple(spec), box.to_dtype(layout.dbu)) for net, (spec, box) in found.items()}
+    frame = cell.dbbox()
+    trans = db.DTrans(db.DTrans.R180, db.DVector(snap(west + frame.right), snap(top + frame.bottom)))
+    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    ports = {net: (spec, box.transformed(trans)) for net, (spec, box) in ports.items()}
+    base = ports["VN"][1].center().y + EAST_PORTS.index("VN") * PORT_PITCH
+    return ports, [(net, snap(base - k * PORT_PITCH)) for k, net in enumerate(EAST_PORTS)]
 
 
 def shielded(canvas, points, width, offset):
@@ -748,176 +614,139 @@ def shielded(canvas, points, width, offset):
         canvas.cell.shapes(layer).insert(db.DPath(moved, width).polygon())
 
 
-# Core
-
-def draw_columns(kit, canvas, cells, levels):
-    """Replicas, input gate, delay line and NAND from left to right. Returns the columns by instance,
-    the tails with the points where their nodes come down, and the core ports found on the way."""
-    instances = cells["core"].devices
-    by_model = {}
-    for instance in sorted(instances.values(), key=lambda i: i.name):
-        by_model.setdefault(instance.model, []).append(instance)
-    supplies = ("VDD", "VSS")
-    replicas = [i for i in by_model["scl_buf"] if i.nets[0] in supplies]
-    line = [i for i in by_model["scl_buf"] if i.nets[0] not in supplies]
-    ingate, nand = by_model["ingate"][0], by_model["scl_nand"][0]
-    order = replicas + [ingate] + line + [nand]
-
-    x = 0.0
-    columns, tails, drops, ports = {}, {}, {}, {}
-    previous = None
-    for instance in order:
-        cell = cells[instance.model]
-        name = instance.name[1:]
-        nets = cell.nets(instance, name)
-        if instance is ingate:
-            column = draw_ingate(kit, canvas, cell, name, x, levels, nets)
-            for port in ("A", "AB"):
-                ports[nets[port]] = (METAL1, column.rows["pair"].gates[nets[port]])
-        elif instance is nand:
-            column = draw_nand(kit, canvas, cell, name, x, levels, nets)
-            for port in ("L", "LB"):
-                reach(canvas, column.rows["pair"].gates[nets[port]], previous.connectors[nets[port]])
-            for port in ("Y", "YB"):
-                ports[nets[port]] = (METAL3, column.connectors[nets[port]])
-            drops[nets["CS"]] = column.rows["lower"].source, 1.0
-        else:
-            column = draw_stage(kit, canvas, cell, name, x, levels, nets)
-            pair = column.rows["pair"]
-            if instance in line:
-                for port in ("INP", "INN"):
-                    reach(canvas, pair.gates[nets[port]], previous.connectors[nets[port]])
-            else:
-                # replica inputs held at the rails
-                for port, rail_y in (("INP", levels.vdd), ("INN", levels.vss)):
-                    strap = pair.gates[nets[port]]
-                    xt = strap.left + 0.3
-                    canvas.stack(xt, strap.center().y)
-                    canvas.vwire(METAL3, xt, strap.center().y, rail_y)
-                    canvas.stack(xt, rail_y)
-            drops[nets["CS"]] = pair.source, 0.0
-        if "xt" in cell.devices and instance is not ingate:
-            tails[nets["CS"]] = cell.devices["xt"].renamed(nets)
-        columns[instance.name] = column
-        previous = column
-        x = column.right + 1.0
-    return order, columns, tails, drops, ports
-
-
-def place_bias(layout, canvas, east, y_vn):
-    """The replica_bias cell with its east edge at x = east and its VN port level with y_vn.
-    Returns its ports as (layer, DBox) in the core's coordinates."""
-    cell, found = draw_replica_bias(layout)
-    ports = {}
-    for net, (spec, box) in found.items():
-        ports[net] = (tuple(spec), box.to_dtype(layout.dbu) if isinstance(box, db.Box) else box)
-    dx = snap(east - max(b.right for _, b in ports.values()))
-    dy = snap(y_vn - ports["VN"][1].center().y)
-    canvas.place(cell, dx, dy)
-    return {net: (spec, box.moved(db.DVector(dx, dy))) for net, (spec, box) in ports.items()}
-
-
 def draw_core(layout):
-    kit = Kit(layout)
+    """Replicas, the plain half of the input gate, the delay line, the NAND and the shifted half of the
+    input gate from left to right, the tail row under them and replica_bias under that."""
     canvas = Canvas(layout, layout.create_cell("core"))
     cells = read_cells("core", "ingate", "scl_buf", "scl_nand")
+    instances = cells["core"].devices
+    parts = {name: cells[i.model].parts(i) for name, i in instances.items() if i.model in cells}
+    kinds = {model: [n for n, i in instances.items() if i.model == model] for model in cells}
+    replicas = [n for n in kinds["scl_buf"] if instances[n].nets[0] in ("VDD", "VSS")]
+    stages = [n for n in kinds["scl_buf"] if n not in replicas]
+    gate, nand = parts[kinds["ingate"][0]], parts[kinds["scl_nand"][0]]
+    rail = snap(-max(d.finger for p in parts.values() for k, d in p.items() if k.startswith("xm")) - 1.9)
+    heights = Heights(max(d.finger for p in parts.values() for k, d in p.items() if k.startswith("xl")))
+    vdd_y = heights.vdd
 
-    def finger(model, name):
-        device = cells[model].devices[name]
-        return snap(device.w / device.ng)
+    # channel left of the line, from the bias ports at x = 7 outwards
+    x_vdd, x_vss, x_vnf, x_vn, x_vp, x_rep = 6.4, 5.6, 4.8, 3.6, 1.8, 0.3
 
-    levels = Levels(max(finger("scl_buf", "xm1"), finger("scl_nand", "xm1"), finger("ingate", "xm1")),
-                    max(finger("scl_buf", "xl1"), finger("scl_nand", "xl1")),
-                    max(finger("scl_nand", "xm3"), finger("ingate", "xt")))
-    order, columns, tails, drops, ports = draw_columns(kit, canvas, cells, levels)
-    ingate = next(i for i in order if i.model == "ingate")
-    nand = order[-1]
-    replicas = [i for i in order if i.model == "scl_buf" and i.nets[0] == "VDD"]
-    gate_nets = cells["ingate"].nets(ingate, "in")
-    left = columns[order[0].name].rows["pair"].box.left
-    right = columns[nand.name].right
+    # replicas, inputs held at the rails
+    x = 7.0
+    drops, reps = {}, []
+    for name in replicas:
+        p = parts[name]
+        a, b = p["xm1"], p["xm2"]
+        out = (a.nets[0], b.nets[0])
+        column = draw_column(canvas, a, b, [p["xl1"], p["xl2"]], [p["xr1"], p["xr2"]], x + 1.65, out, heights)
+        ties(canvas, column.bars, (b.nets[1], a.nets[1]), x + 0.45, {"VSS": rail, "VDD": vdd_y}, True)
+        riser(canvas, column.x0 + 0.25, column.tracks[out[0]], column.loads[out[0]])
+        riser(canvas, column.row.x1 - 0.25, column.tracks[out[1]], column.loads[out[1]])
+        reps.append(column)
+        drops[a.nets[2]] = column.source
+        x = column.right
+    rep = canvas.hwire(METAL2, x_rep - 0.2, reps[-1].loads[out[0]].left + 0.2, LOW_TRACK)
 
-    # D and DB to the NAND lower pair
-    lower = columns[nand.name].rows["lower"]
-    for net in nand.nets[2:4]:
-        strap = lower.gates[net]
-        connector = columns[ingate.name].connectors[net]
-        x, y = connector.center().x, strap.center().y
-        canvas.vwire(METAL3, x, y - 0.2, connector.top)
-        canvas.via2(x, y)
-        canvas.hwire(METAL2, x - 0.2, strap.left + 0.35, y)
-        canvas.via1(strap.left + 0.2, y)
+    # plain half of the input gate, the line, and the NAND's upper pair
+    sequence = [(gate["xm3"], gate["xm4"], [], [gate["xr3"], gate["xr4"]])]
+    sequence += [tuple(parts[n][k] for k in ("xm1", "xm2")) + ([parts[n]["xl1"], parts[n]["xl2"]],
+                                                             [parts[n]["xr1"], parts[n]["xr2"]]) for n in stages]
+    sequence.append((nand["xm1"], nand["xm2"]))
+    columns = []
+    for (a, b, pmos, rppd), after in zip(sequence, sequence[1:]):
+        drive = {a.nets[0], b.nets[0]}
+        order = (next(n for n in drive if n == after[1].nets[1]), next(n for n in drive if n == after[0].nets[1]))
+        column = draw_column(canvas, a, b, pmos, rppd, x + 1.65, order, heights)
+        column.order = order
+        if columns:
+            before = columns[-1]
+            link(canvas, before.tracks, column.bars, before.order, x + 0.45)
+            riser(canvas, x + 0.45 + JOG, before.tracks[before.order[1]], before.loads[before.order[1]])
+        riser(canvas, column.x0 + 0.25, column.tracks[order[0]], column.loads[order[0]])
+        drops[a.nets[2]] = column.source
+        columns.append(column)
+        x = column.right
+    plain_x = columns[0].x0 - 1.65
+    nand_column = draw_nand(canvas, nand, x + 1.65, heights)
+    before = columns[-1]
+    link(canvas, before.tracks, nand_column.bars, before.order, x + 0.45)
+    riser(canvas, x + 0.45 + JOG, before.tracks[before.order[1]], before.loads[before.order[1]])
+    drops.update(nand_column.sources)
+    x = nand_column.right
 
-    # The well stops short of the input gate, whose rppd must lie on the substrate.
-    apart = columns[ingate.name]
-    for x0, x1 in ((left, apart.left - 2.0), (apart.right + 1.0, right)):
-        canvas.box(NWELL, x0 - 1.0, levels.load_gate - 0.2, x1 + 1.0, levels.vdd)
+    # shifted half of the input gate, driving the NAND's lower pair from the right
+    a, b = gate["xm1"], gate["xm2"]
+    order = (nand["xm4"].nets[1], nand["xm3"].nets[1])
+    shifted = draw_column(canvas, a, b, [], [gate["xr1"], gate["xr2"]], x + 1.65, order, heights)
+    link(canvas, shifted.tracks, nand_column.lower_bars, order, x + 0.45)
+    riser(canvas, x + 0.45 + JOG, shifted.tracks[order[1]], shifted.loads[order[1]])
+    riser(canvas, shifted.row.x1 - 0.25, shifted.tracks[order[0]], shifted.loads[order[0]])
+    drops[a.nets[2]] = shifted.source
 
-    # tail array
-    points = [bar.center().x + offset for bar, offset in drops.values()]
-    array = draw_tails(kit, canvas, tails, (min(points), max(points)), levels.vss - RAIL_WIDTH / 2, "VSS")
-    for net, (bar, offset) in drops.items():
-        drop(canvas, bar, [array.rows["upper"].drains[net], array.rows["lower"].drains[net]], offset)
+    # shift resistor from VDD to the common node of the loads
+    heads, bar, edge = resistors(canvas, [gate["xrs"]], shifted.right + 0.8, RES_BOTTOM)
+    low, common = heads[0][1], shifted.top
+    canvas.box(METAL1, common.left, common.bottom, low.center().x + 0.2, common.top)
+    canvas.via1(low.center().x, low.center().y)
+    canvas.via1(low.center().x, common.center().y)
+    canvas.vwire(METAL2, low.center().x, low.center().y, common.center().y)
+    vdd_tie(canvas, bar, edge + 0.3, vdd_y)
+    x = edge + 0.6
 
-    # bias block
-    y_vn = array.vn.center().y
-    vp_x = snap(min(left, array.box.left) - 2.0)
-    east = vp_x - 5.0
-    bias = place_bias(layout, canvas, east, y_vn)
+    # tail row
+    tails = {gate["xt2"].nets[0]: gate["xt2"]}
+    tails.update({parts[n]["xt"].nets[0]: parts[n]["xt"] for n in replicas + stages})
+    tails[nand["xt"].nets[0]] = nand["xt"]
+    tails[gate["xt"].nets[0]] = gate["xt"]
+    points = {net: (track.center().x, track.center().y) for net, track in drops.items()}
+    vn_y, vnf_y, groups = draw_tails(canvas, tails, points, reps[0].x0, rail)
+    x_end = snap(max(x + 2.0, groups[-1].x1 + 2.0))
 
-    # shielded VN and VP
-    canvas.hwire(METAL2, east - 0.5, array.vn.left + 0.2, y_vn, WIRE)
-    for shield in array.shields:
-        canvas.box(METAL2, east + 0.3, shield.bottom, shield.left + 0.2, shield.top)
-    y_vss = bias["VSS"][1].center().y
-    y_shield = min((s.center().y for s in array.shields), key=lambda y: abs(y - y_vss))
-    canvas.hwire(METAL2, east - 0.5, east + 0.6, y_vss, WIRE)
-    canvas.vwire(METAL2, east + 0.45, min(y_vss, y_shield) - 0.15, max(y_vss, y_shield) + 0.15)
-    y_vp = bias["VP"][1].center().y
-    canvas.hwire(METAL2, east - 0.5, east + 0.5, y_vp, WIRE)
-    shielded(canvas, [(east + 0.3, y_vp), (vp_x, y_vp), (vp_x, levels.vp), (right, levels.vp)], WIRE, PITCH)
+    # input lines under the tail row
+    inputs = (gate["xm4"].nets[1], gate["xm3"].nets[1])
+    levels = dict(zip(inputs, (vnf_y - 0.8, vnf_y - 1.4)))
+    ties(canvas, columns[0].bars, inputs, plain_x + 0.45, levels, False)
+    ties(canvas, shifted.bars, inputs, x + 0.45, levels, False)
+    lines = {net: canvas.hwire(METAL2, plain_x + 0.25, x + 0.45 + JOG + 0.2, y) for net, y in levels.items()}
 
-    # VDD, VNF and REP rise on Metal3 beside the VP line and cross it.
-    vnf_strap = columns[ingate.name].rows["tail"].gates[gate_nets["VNF"]]
-    rep = replicas[0].nets[3]
-    y_rep = levels.low + 0.6
-    if vnf_strap.center().y < y_rep + 0.6:
-        raise ValueError("VNF must cross the channel above REP")
-    reps = [columns[i.name].connectors[rep] for i in replicas]
-    targets = {"VDD": levels.vdd, "VNF": vnf_strap.center().y, "REP": y_rep}
-    x_join = vp_x + 1.4
-    for k, (net, y_to) in enumerate(targets.items()):
-        x_rise = east + 0.8 + k
-        y_from = bias[net][1].center().y
-        canvas.hwire(METAL2, east - 0.5, x_rise + 0.2, y_from)
-        canvas.via2(x_rise, y_from)
-        canvas.vwire(METAL3, x_rise, y_from - 0.2, y_to + 0.15)
-        if net == "VDD":
-            canvas.stack(x_rise, y_to)
-            continue
-        canvas.hwire(METAL3, x_rise - 0.15, x_join + 0.15, y_to, WIRE)
-        canvas.via2(x_join, y_to)
-    canvas.hwire(METAL2, x_join - 0.2, vnf_strap.left + 0.35, targets["VNF"])
-    canvas.via1(vnf_strap.left + 0.2, targets["VNF"])
-    canvas.hwire(METAL2, x_join - 0.2, reps[-1].center().x + 0.2, y_rep)
-    for connector in reps:
-        canvas.vwire(METAL3, connector.center().x, y_rep - 0.2, connector.top)
-        canvas.via2(connector.center().x, y_rep)
+    # bias block under the line, its ports facing the channel
+    bias, east_ports = place_bias(layout, canvas, 7.0, snap(min(levels.values()) - 1.5))
+    ports_y = {}
+    for net, y in east_ports:
+        ports_y.setdefault(net, []).append(y)
+    for y in ports_y["VSS"]:
+        canvas.hwire(METAL2, x_vss - 0.2, 7.5, y, WIRE)
+        canvas.via2(x_vss, y)
+    canvas.vwire(METAL3, x_vss, min(ports_y["VSS"]) - 0.15, rail)
+    canvas.stack(x_vss, rail)
+    for net, x_line, y_to in (("VDD", x_vdd, vdd_y), ("VNF", x_vnf, vnf_y), ("REP", x_rep, rep.center().y)):
+        canvas.hwire(METAL2, x_line - 0.2, 7.5, ports_y[net][0])
+        canvas.jog(x_line, ports_y[net][0], y_to, high="stack" if net == "VDD" else "via2")
+    canvas.hwire(METAL2, x_vnf - 0.2, groups[2].x1, vnf_y, WIRE)
+    # VN and VP on Metal2 between VSS lines, tied where they cross the VSS spine
+    for net, x_line, y_to, x_to in (("VN", x_vn, vn_y, groups[1].x1 + 1.0), ("VP", x_vp, VP_Y, x_end)):
+        y_port = ports_y[net][0]
+        canvas.hwire(METAL2, 6.8, 7.5, y_port, WIRE)
+        shielded(canvas, [(6.8, y_port), (x_line, y_port), (x_line, y_to), (x_to, y_to)], WIRE, 0.6)
+        for y in (y_port - 0.6, y_port + 0.6):
+            canvas.via2(x_vss, y)
+    vn = canvas.hwire(METAL2, groups[1].x1, groups[1].x1 + 1.0, vn_y, WIRE)
 
     # rails
-    x_end = max(right, array.box.right) + 1.0
-    vdd = ntap_rail(kit, canvas, east + 0.3, x_end, levels.vdd)
-    vss = ptap_rail(kit, canvas, east + 0.3, x_end, levels.vss)
+    vss = canvas.hwire(METAL1, x_vss - 0.2, x_end, rail, 1.0)
+    canvas.place(canvas.pcell("ptap1", w=um(snap(x_end - x_vss)), l="0.78u"), x_vss, rail - 0.39)
+    vdd = canvas.hwire(METAL1, x_vdd - 0.2, x_end, vdd_y, 1.0)
 
     # port labels
-    for net in ("IBIAS", "TRIM2", "TRIM1", "TRIM0", "IDRV"):
-        ports[net] = bias[net]
-    ports["VP"] = (METAL2, db.DBox(right - 1.0, levels.vp - 0.15, right, levels.vp + 0.15))
-    ports["VN"] = (METAL2, array.vn)
+    ports = {net: bias[net] for net in ("IBIAS", "TRIM2", "TRIM1", "TRIM0", "IDRV")}
+    ports.update({net: (METAL3, box) for net, box in nand_column.outputs.items()})
+    ports.update({net: (METAL2, box) for net, box in lines.items()})
+    ports["VP"] = (METAL2, canvas.hwire(METAL2, x_end - 1.0, x_end, VP_Y, WIRE))
+    ports["VN"] = (METAL2, vn)
     ports["VDD"] = (METAL1, vdd)
     ports["VSS"] = (METAL1, vss)
     for net, (spec, box) in ports.items():
-        canvas.box(spec, box.left, box.bottom, box.right, box.top)
         canvas.label(spec, net, box)
     return canvas.cell
 

@@ -42,6 +42,7 @@ WIRE = 0.3           # width of tracks and spines
 RAIL = 1.4           # Metal1 rail with its ties
 TIE_PITCH = 8.0
 INSTANCE_GAP = 0.7   # active to active between PCells of a row
+DUMMY_SPACE = 0.07   # dummy poly stripe to its active
 ROW_GAP = 0.6
 WELL_GAP = 1.2
 ROW_LENGTH = 96.0    # longest transistor row before it is split
@@ -340,25 +341,49 @@ def matched_slots(devices, pair_counts, odd=True):
 
 
 def finger_groups(canvas, fingers, split=None):
-    """Runs of fingers that share diffusion, each with its PCell: [(fingers, cell, params)]."""
+    """Runs of fingers that share diffusion, each with its PCell: [(fingers, cell, params)]. A dummy is a
+    group of its own with no PCell: it is drawn as a poly stripe beside the diffusion it guards."""
     groups = []
     for index, finger in enumerate(fingers):
         last = groups[-1][-1] if groups else None
-        if last and last.size() == finger.size() and last.right == finger.left and index != split:
+        if last and last.size() == finger.size() and last.right == finger.left and index != split \
+                and not (finger.dummy or last.dummy):
             groups[-1].append(finger)
         else:
             groups.append([finger])
     made = []
     for group in groups:
         first = group[0]
+        if first.dummy:
+            made.append((group, None, None))
+            continue
         params = {"w": um(first.width * len(group)), "l": um(first.length), "ng": str(len(group))}
         made.append((group, canvas.pcell(first.pcell, params), params))
     return made
 
 
+def trailing(groups, index):
+    """Whether the dummy group at index guards the group before it rather than the one after it."""
+    before = groups[index - 1][0][0] if index else None
+    return before is not None and not before.dummy and before.size() == groups[index][0][0].size()
+
+
+def spans(canvas, groups):
+    """Width of each group and the space before it: a dummy stripe sits DUMMY_SPACE from its diffusion, with
+    its contact outside, and other groups are INSTANCE_GAP apart."""
+    out = []
+    for index, (group, cell, _) in enumerate(groups):
+        if cell is None:
+            width, gap = DUMMY_SPACE + group[0].length + 0.35, 0.0 if trailing(groups, index) else INSTANCE_GAP
+        else:
+            leading = index and groups[index - 1][1] is None and not trailing(groups, index - 1)
+            width, gap = canvas.width(cell, ACTIV), 0.0 if leading else INSTANCE_GAP
+        out.append((width, gap if index else 0.0))
+    return out
+
+
 def row_end(canvas, fingers, x0):
-    groups = finger_groups(canvas, fingers)
-    return x0 + sum(canvas.width(cell, ACTIV) for _, cell, _ in groups) + INSTANCE_GAP * (len(groups) - 1)
+    return x0 + sum(width + gap for width, gap in spans(canvas, finger_groups(canvas, fingers)))
 
 
 def finger_row(canvas, fingers, x0, bottom, rail, tie, flush=0, east=None):
@@ -393,14 +418,29 @@ def finger_row(canvas, fingers, x0, bottom, rail, tie, flush=0, east=None):
     polys = []
     x = x0
     shift = 0.0
+    sizes = spans(canvas, groups)
     if flush and east is not None:
-        tail = [g for g in groups if g[0][0] in fingers[split:]]
-        start = east - sum(canvas.width(cell, ACTIV) for _, cell, _ in tail) - INSTANCE_GAP * (len(tail) - 1)
+        tail = [k for k, g in enumerate(groups) if g[0][0] in fingers[split:]]
+        start = east - sum(sizes[k][0] + sizes[k][1] for k in tail) + sizes[tail[0]][1]
         shift = max(0.0, start - (row_end(canvas, fingers[:split], x0) + INSTANCE_GAP))
-    for group, cell, params in groups:
+    x -= sizes[0][1]
+    for (group, cell, params), (width, gap) in zip(groups, sizes):
         first = group[0]
+        x += gap
         if flush and first is fingers[split]:
             x = snap(x + shift)
+        if cell is None:
+            # dummy stripe, contacted outside it and tied up to the rail
+            outward = 1 if trailing(groups, groups.index((group, cell, params))) else -1
+            x1 = x + DUMMY_SPACE if outward > 0 else x + 0.35
+            x2 = x1 + first.length
+            pad = (x2 + 0.2) if outward > 0 else (x1 - 0.2)
+            canvas.box(GATPOLY, x1, y0 - 0.6, x2, y0 + first.width + 0.18)
+            canvas.box(GATPOLY, min(x1, pad - 0.15), y0 - 0.6, max(x2, pad + 0.15), y0 - 0.3)
+            canvas.box(CONT, pad - 0.08, y0 - 0.53, pad + 0.08, y0 - 0.37)
+            canvas.box(METAL1, pad - 0.13, y0 - 0.58, pad + 0.13, rail_bottom + 0.5)
+            x += width
+            continue
         part = canvas.insert(cell, x, y0)
         active = canvas.shapes(part, ACTIV)
         right = max(box[2] for box in active)
@@ -412,19 +452,18 @@ def finger_row(canvas, fingers, x0, bottom, rail, tie, flush=0, east=None):
         nets = [group[0].left] + [finger.right for finger in group]
         for column, net in zip(columns, nets):
             stripes.append((column, net))
-        for k, (gate, finger) in enumerate(zip(gates, group)):
-            polys.append((gate, finger, columns[k], columns[k + 1]))
-        x = right + INSTANCE_GAP
-    x_end = x - INSTANCE_GAP
+        polys += zip(gates, group)
+        x = right
+    x_end = x
 
     # gates
     runs = []
-    for gate, finger, left, right in polys:
+    for gate, finger in polys:
         last = runs[-1] if runs else None
-        if last and not finger.dummy and not last["finger"].dummy and last["finger"].gate == finger.gate:
+        if last and last["finger"].gate == finger.gate:
             last["x2"] = gate[2]
         else:
-            runs.append({"x1": gate[0], "x2": gate[2], "finger": finger, "left": left, "right": right})
+            runs.append({"x1": gate[0], "x2": gate[2], "finger": finger})
     for run in runs:
         x1, x2 = run["x1"], run["x2"]
         middle = (x1 + x2) / 2
@@ -435,14 +474,10 @@ def finger_row(canvas, fingers, x0, bottom, rail, tie, flush=0, east=None):
             px = snap(x1 + (x2 - x1) * (i + 0.5) / count)
             canvas.box(CONT, px - 0.08, y0 - 0.53, px + 0.08, y0 - 0.37)
             canvas.box(METAL1, px - 0.13, y0 - 0.58, px + 0.13, y0 - 0.32)
-            if run["finger"].dummy:
-                # A dummy's gate goes to its own source and drain, which are both on the rail.
-                canvas.box(METAL1, run["left"][0], y0 - 0.58, run["right"][2], y0 + 0.1)
-            else:
-                bus = gate_track[run["finger"].gate]
-                canvas.box(METAL1, px - 0.13, bus.y - 0.145, px + 0.13, y0 - 0.32)
-                canvas.via1(px, bus.y)
-                bus.xs.append(px)
+            bus = gate_track[run["finger"].gate]
+            canvas.box(METAL1, px - 0.13, bus.y - 0.145, px + 0.13, y0 - 0.32)
+            canvas.via1(px, bus.y)
+            bus.xs.append(px)
 
     # sources and drains
     for (x1, y1, x2, y2), net in stripes:
@@ -507,19 +542,12 @@ def unit_row(canvas, units, x0, bottom):
         return cx
 
     def dummy(cursor, west):
-        """A dummy unit with its gate tab on the outer side, all strapped to the VSS rail; returns its far edge."""
-        if west:
-            tab = cursor
-            poly_right, active = place_unit(units[0], cursor + 0.75)
-            edge, drain_end = poly_right, active[1]
-        else:
-            poly_right, active = place_unit(units[0], cursor)
-            tab = poly_right
-            edge, drain_end = tab + 0.75, active[0]
-        cx = gate_tap(tab)
+        """A poly plate of a unit's size with no active under it, its gate tab on the outer side strapped to the
+        VSS rail; returns its far edge."""
+        edge = cursor + 0.75 + units[0].finger + 0.36
+        cx = gate_tap(cursor if west else edge - 0.75)
         canvas.box(GATPOLY, cursor, y0 + 0.34, edge, y0 + length + 0.34)
         canvas.box(METAL1, cx - 0.13, bottom, cx + 0.13, y0 + length + 0.61)
-        canvas.box(METAL1, min(cx, drain_end), y0 + length + 0.45, max(cx, drain_end), y0 + length + 0.61)
         return edge
 
     plate_left = dummy(x0, True) + 0.3
