@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/falspur.toml
 TRAIN := build/signoff/falspur.sim.train/spec/train/tt
 
-.PHONY: all setup run test pytest signoff mismatch100 mismatch-blocks levels startup layout clean
+.PHONY: all setup run test pytest signoff mismatch100 mismatch-blocks levels startup layout layout-figure clean
 
 all: run
 
@@ -18,13 +18,14 @@ run: setup
 	signoff sim $(CONFIG) train --corner tt
 	$(PYTHON) -m falspur.plot train $(TRAIN)/train_train.dat doc/figures/pulse_tt.png
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # Longer runs, recorded under doc/notes
@@ -55,8 +56,11 @@ startup: setup
 
 # The drawn core, build/gds/core.gds
 PYTHON_EXE ?= $(PYTHON)
-layout:
+layout: setup
 	$(PYTHON_EXE) layout/core.py
+
+layout-figure: layout
+	$(PYTHON_EXE) layout/figure.py build/gds/core.gds doc/figures/core_layout.png
 
 clean:
 	rm -rf build

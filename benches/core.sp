@@ -16,7 +16,7 @@ rtrim0 trim0src TRIM0 1k
 va A 0 pwl(0 0 1n 0 1.1n {vdd})
 vab AB 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 
-xdut A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD 0 core
+xdut A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV REP VDD 0 core
 
 * first driver buffer and wire as the load, and the driver mirror diode on IDRV
 cy Y 0 40f

@@ -13,7 +13,7 @@ foreach level 0 1
   alterparam trig = $level
   reset
   op
-  let replica = v(xdut.xcore.rep)
+  let replica = v(xdut.rep)
 
   * With the trigger low the P outputs of the line are low, with it high the N outputs.
   if $level = 0
@@ -43,7 +43,7 @@ foreach level 0 1
   end
 end
 echo "level_offset_mv = $&worst"
-let swing = (v(vdd) - v(xdut.xcore.rep)) * 1000
+let swing = (v(vdd) - v(xdut.rep)) * 1000
 echo "replica_swing_mv = $&swing"
 let vp_mv = v(xdut.vp) * 1000
 echo "vp_mv = $&vp_mv"

@@ -9,9 +9,9 @@ vtrig trigsrc 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vext) v(vdd) v(xdut.xcore.rep) v(xdut.vp)
+save v(vext) v(vdd) v(xdut.rep) v(xdut.vp)
 tran 1n 3u uic
-let rep = v(xdut.xcore.rep)
+let rep = v(xdut.rep)
 set wr_vecnames
 set wr_singlescale
 option numdgt=7

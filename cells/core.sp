@@ -3,7 +3,7 @@
 .include scl_buf.sp
 .include scl_nand.sp
 .include replica_bias.sp
-.subckt core A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD VSS
+.subckt core A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV REP VDD VSS
 
 * input gate
 xin A AB D DB E EB VNF VDD VSS ingate

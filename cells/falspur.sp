@@ -2,7 +2,8 @@
 .subckt falspur TRIG IBIAS TRIM2 TRIM1 TRIM0 PADP PADN VDD VSS
 
 xs2d TRIG A AB VDD VSS s2d
-xcore A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV VDD VSS core
+* REP is brought out of the core as a monitor of the replica swing.
+xcore A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV REP VDD VSS core
 xdrv Y YB PADP PADN VP VN IDRV VDD VSS driver
 
 * supply decap, 8 x 8.4 pF

@@ -2,8 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before the first circuit by reading and hand calculation, and a second
-reading of the architecture added two cases. Each row below gives the failing case, its severity, the
-fix in the circuit or the bench, and the test or run that covers it. Figures quoted here come
+reading of the architecture added two cases. The first circuit was then read with scratch runs
+(R3), the plan for the drawn core was read against the sign-off tool (N), and the changes that
+re-centred the schematic were reviewed with schematic runs before they were kept (A). Each row
+below gives the failing case, its severity, the fix in the circuit or the bench, and the test or
+run that covers it. Figures quoted here come
 from the runs named in the last column, whose records are in the design notes.
 
 .. list-table::
@@ -101,3 +104,114 @@ from the runs named in the last column, whose records are in the design notes.
      - Row ``headroom``. In the first cut at ss_cold the trigger-high point was the lower
        (11 mV against 44 mV), and at ss_hot and tt it put the NAND lower pair in triode, which
        led to equal NAND pairs (core notes, Headroom).
+   * - R3.1
+     - Width mismatch spread over the line and the driver. With one block's mismatch on at a
+       time (20 seeds): delay stages 3.8 ps, driver 3.7 ps, NAND 2.2 ps, replica bias 1.4 ps,
+       replicas 0.8 ps, input gate 0.2 ps. Full run 6.8 ps, worst of 20 17.4 ps.
+     - high
+     - rppd beside the PMOS loads (the stage levels no longer hang on a saturated load),
+       16 um stage pairs, faster pre-stages.
+     - ``make mismatch-blocks`` (per-block table) and ``make mismatch100``, recorded in the
+       mismatch notes. Row ``width_mismatch`` on the extracted core.
+   * - R3.2
+     - At ss_cold the loads sit at the edge of saturation, so the swing follows the tail
+       current under 47 MHz ripple and the line delay moves 13 ps.
+     - high
+     - rppd beside each PMOS load (a fixed share of the current), 5.4 pF on VN.
+     - Row ``ripple_delay`` at every corner. Swing and delay before and after in the
+       re-centring notes.
+   * - R3.3
+     - Stage 1 and the NAND sit on the shifted levels of D, so stage 1's tail carries 8% less
+       and its low level is 42.7 mV (tt) to 79 mV (ss_cold) off the replica's.
+     - medium
+     - A second, unshifted pair in the input gate drives stage 1 (E, EB).
+     - Project row ``level_offset`` at every corner.
+   * - R3.4
+     - Slow edges after the line turn offsets into time.
+     - medium
+     - Rppd loads in the NAND and pre-stages, 6 mA output pair.
+     - Pending row ``nand_edge`` with its figure, per-block table.
+   * - R3.5
+     - The peak margin at ff_cold was 9%.
+     - medium
+     - Output tail 6 mA.
+     - Row ``peak_amplitude``, crossing runs (corners notes).
+   * - R3.6
+     - The schematic corners already used codes 1 to 6, and extraction adds width.
+     - high
+     - Trim law I = Iu (7 + code) with 2, 4 and 8 switched units; stage tails a third above
+       the VN diode to re-centre the extracted line.
+     - Row ``pulse_width`` on the extracted core, which prints the code of each corner.
+   * - R3.7
+     - The OTA output mirror devices run at different VDS, so the swing sits a few mV above its
+       reference at ss_cold.
+     - low
+     - Kept. The offset is systematic and the trim takes it out with the rest of the corner
+       spread.
+     - Loop bench prints swing and reference at codes 0, 4 and 7.
+   * - R3.8
+     - The kit draws each MOS instance's w and l once, and resistors with mm_ok=0 sit at
+       +1 sigma.
+     - low
+     - Mismatch rows are measured on the extracted core (one device a finger). The per-block
+       table patches only a copy of the netlist.
+     - Kit notes, ``make mismatch-blocks``.
+   * - N1
+     - The extracted core cannot be read as planned: core.sp used its leaves without
+       including them, and the headroom and loop benches probe devices by name.
+     - medium
+     - core.sp includes its leaves. Headroom and loop run on the schematic leaves, with the
+       wire loads kept in the loop bench.
+     - LVS of ``signoff/core.toml``, rows ``headroom`` and ``phase_margin``.
+   * - N4
+     - After extraction the CI run would take more than 30 minutes.
+     - high
+     - Fewer fingers, tied poly instead of dummy devices, width runs of two triggers, and a
+       2 ps breakpoint grid across each pulse with 20 ps steps between pulses.
+     - CI time in the README, CPU times in the bench notes.
+   * - N5
+     - The trim range cannot hold the extracted corners.
+     - medium
+     - As R3.6.
+     - Row ``pulse_width`` on the extracted core.
+   * - A1
+     - With rppd loads the PMOS must cover 5.4 times as much current between code 0 at ss_cold
+       and code 7 at ss_hot, and at ss_hot, code 7 VP fell to 30 mV, the OTA output device
+       left saturation and the loop lost its gain (swing 17% above its reference).
+     - high
+     - PMOS loads of 6.6 um beside the rppd (a stage at 200 uA).
+     - Loop bench at codes 0, 4 and 7, headroom bench probes the OTA output device.
+   * - A2
+     - Wider pairs that bring the schematic to 250 ps would leave the extracted ss_hot corner
+       at code 7.
+     - medium
+     - The extracted widths set the centre, not the schematic's.
+     - Row ``pulse_width`` on the extracted core.
+   * - A3
+     - The rppd does not take the PMOS out of saturation. At low codes the PMOS carries little
+       current and sits further into saturation.
+     - low
+     - Described as it is in the notes. Ripple at code 0 is in the crossing runs.
+     - Ripple run at ss_cold, code 0 (re-centring notes).
+   * - A4
+     - With 1:5.5 the turn-round diode carries up to 35 uA and the trim units leave saturation
+       at ss_hot, code 7.
+     - low
+     - Turn-round diode 24 um, mirror 132 um.
+     - Headroom bench probes the trim units.
+   * - A5
+     - The headroom bench did not probe the new input gate tail, the OTA output device or the
+       trim units, and the loop bench ran at code 4 only.
+     - low
+     - Both benches extended.
+     - Rows ``headroom`` and ``phase_margin``.
+   * - A6
+     - The rppd loads add 11 to 14% of CPU time a run.
+     - low
+     - Accepted, with the savings of N4.
+     - CPU times in the bench notes.
+   * - A7
+     - Stale comments and figures after the change.
+     - low
+     - Comments and notes updated.
+     - Cells and notes as committed.

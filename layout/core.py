@@ -744,6 +744,7 @@ def draw_core(layout):
     ports.update({net: (METAL2, box) for net, box in lines.items()})
     ports["VP"] = (METAL2, canvas.hwire(METAL2, x_end - 1.0, x_end, VP_Y, WIRE))
     ports["VN"] = (METAL2, vn)
+    ports["REP"] = (METAL2, rep)
     ports["VDD"] = (METAL1, vdd)
     ports["VSS"] = (METAL1, vss)
     for net, (spec, box) in ports.items():

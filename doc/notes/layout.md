@@ -1,0 +1,66 @@
+# Core layout
+
+The core (input gate, five delay stages, two replicas, NAND and replica bias) is drawn by
+`layout/core.py`, which places the kit's PCells one at a time and reads every device's w, l and ng
+from the cells, so a size change in `cells/` needs no coordinate edit. `make layout` writes
+`build/gds/core.gds`, and `signoff/core.toml` judges it (DRC, LVS, extraction, the `y_width` row of
+the core alone and our own `layout_rules` row).
+
+![Core layout](../figures/core_layout.png)
+
+The picture comes from `make layout-figure` (the GDS of `make layout`, drawn by `layout/figure.py`
+with the kit's layer colours). The core is 157.3 x 180.0 um (28,319 um2, `core.area_um2` of
+`signoff run signoff/core.toml`).
+
+## Floorplan
+
+The line runs in one row from left to right: the two replicas, the unshifted half of the input
+gate, stages 1 to 5, the NAND's two pairs side by side, and the shifted half of the input gate, so
+that D and DB are only a few um long. In each column the PMOS loads sit directly above the pair,
+with the rppd beside them, and the two outputs take separate Metal3 risers. Every pair, pair of
+loads and pair of rppd loads is an ABBA row, and its ends are poly stripes tied to the rail, not
+dummy transistors, because Magic extracts every dummy finger as a device that the simulator must
+evaluate. The tails of the stages, replicas and NAND form one mirror-symmetric row under the
+line, with VN on Metal2 between VSS lines below it, and VP keeps its VSS shields. The replica bias
+block is turned 180 degrees and placed under the tail row, with its ports facing a short channel
+at the left end of the line. In it the IBIAS mirror units form one row of two-unit fingers, spread
+so that every device's centroid falls at the row's centre, and the OTA input pair is a cross-quad.
+
+Note that the CMOS inputs A and AB now run the length of the core under the tail row, which is
+the price of short D and DB wires, and that the outer gate bar of each pair is contacted only at
+the row ends (about 175 ohm end to end), which saves about 1 fF of poly on each output.
+
+## Wiring capacitance
+
+The first drawing made the line 55% slower than the schematic. Wiring capacitance per node, from
+the extracted netlists of `signoff run signoff/core.toml`, first drawing and as committed:
+
+| node | first drawing, total (fF) | coupling to its complement | as committed, total (fF) | coupling |
+|---|---|---|---|---|
+| E, EB | 9.3, 8.4 | 2.47 | 5.9, 4.9 | 0.67 |
+| N1P to N4P | 13.1 | 3.98 | 9.1 | 1.06 |
+| N1N to N4N | 12.2 | 3.98 | 8.5 | 1.06 |
+| L, LB | 14.8, 12.5 | 4.15 | 12.2, 9.7 | 1.21 |
+| D, DB | 19.4, 17.6 | 7.44 | 7.7, 6.4 | 0.67 |
+| Y, YB | 14.3, 21.2 | 3.71 | 11.9, 17.9 | 0.68 |
+| REP | 90.9 | | 84.2 | |
+
+About 1.7 to 1.9 fF of each stage output couples to the stage's own tail node and 1 fF to VDD,
+through the contact columns inside the pair and load fingers, which Magic counts as wiring. REP
+runs about 100 um beside SREF in the OTA input rows. It is a DC node held by the loop, so it was
+left as it is.
+
+## Device count and run time
+
+| netlist | MOS | rppd | capacitors | `benches/core.sp` at tt, CPU |
+|---|---|---|---|---|
+| first drawing | 759 (62 dummies) | 62 | 684 | 17.7 s |
+| as committed | 428 | 42 | 653 | 8.4 s |
+| schematic | 75 | | | 1.4 s |
+
+## Planted fault
+
+`tests/faults/core_missing_tie.patch` leaves out the substrate tie strip under the line's VSS rail
+while keeping its Metal1 rail, a slip that DRC-clean metal can hide. Our own LU.b measurement
+(`layout/rules.py`) then finds N+ areas beyond 20 um of a tie, and the fault check of
+`signoff run signoff/core.toml` catches it on the `layout_rules` row.
