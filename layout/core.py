@@ -12,18 +12,11 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python"), str(HER
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-from replica_bias import EAST_PORTS, PORT_PITCH, draw_replica_bias
+from replica_bias import (ACTIV, CONT, EAST_PORTS, METAL1, METAL2, METAL3, NWELL, PORT_PITCH,
+                          VIA1, VIA2, draw_replica_bias, snap, to_um)
+from replica_bias import GATPOLY as POLY
 
-# GDS layers
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
+# pin and text layers
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -40,19 +33,6 @@ JOG = 0.6                           # Metal3 jogs between columns
 RES_GAP = 0.36                      # rppd to rppd, their implants merge
 DUMMY_GAP = 0.4                     # rppd to its end stripes
 TAIL_PITCH = 0.75                   # tail drain tracks
-
-
-def to_um(text):
-    scale = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-    text = text.strip().lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
-
-
-def snap(value):
-    """To the 5 nm drawing grid."""
-    return round(round(value / 0.005) * 0.005, 3)
 
 
 def um(value):

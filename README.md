@@ -5,18 +5,25 @@ IHP SG13G2 (sg13_lv MOS, 1.2 V). Each rising edge of a CMOS trigger becomes one 
 differential pulse of about 250 ps at a 100 ohm antenna port, and a falling edge gives none.
 Every stage runs on a constant tail current, so the supply current stays nearly flat while the
 generator pulses. The pulse width is set by a 3-bit trimmed tail current, and a replica loop holds
-the SCL swing at 300 mV through the gate line of the PMOS triode loads.
+the SCL swing at 300 mV through the gate line of the PMOS triode loads, each of which has a fixed
+rppd beside it.
 
 ```
-               VDD (internal, after 1 nH and 0.5 ohm)         cap_cmim decap VDD-VSS
-TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)----------------+ lower pair
-                                |                                |
-                                +--[scl_buf x5]--L,LB------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
-                                                                                          2.5x, 6x buffers, 5 mA pair,
-                                                                                          rsil pull-ups, cap_cmim coupling
+               VDD (internal, after 1 nH and 0.5 ohm)             cap_cmim decap VDD-VSS
+TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)-------------------+ lower pair
+                       |                                            |
+                       +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
+                                                                                             375 uA, 900 uA buffers, 6 mA pair,
+                                                                                             rsil pull-ups, cap_cmim coupling
 IBIAS 20 uA --[replica_bias]--VN (tails), VNF (input gate), VP (loads), IDRV (driver)
-TRIM[2:0] ----^      ^--- replica scl_buf, OTA
+TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
 ```
+
+The input gate, the delay line, the replicas, the NAND and the replica bias form the drawn core
+(`layout/core.py`, 157.3 x 180.0 um). The s2d, the driver and the supply decap stay schematic with
+estimated wire loads.
+
+![Core layout](doc/figures/core_layout.png)
 
 ## Results
 
@@ -52,16 +59,21 @@ The last of 16 pulses of the train bench at tt and the trimmed code (3), from `m
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages, simulates the whole circuit at tt (18 trigger periods at the trimmed code), prints width, peak and power, and writes `doc/figures/pulse_tt.png` |
-| `make test` | installs the Python packages, runs the measurement tests (pytest), prints `signoff/pending` and runs `signoff run signoff/falspur.toml` |
+| `make layout` | draws the core and writes `build/gds/core.gds` (never committed) |
+| `make test` | draws the core, runs the measurement tests (pytest), prints `signoff/pending`, then runs `signoff run signoff/core.toml` and `signoff run signoff/falspur.toml` |
+| `make run` | simulates the whole circuit at tt (18 trigger periods at the trimmed code) and writes `doc/figures/pulse_tt.png` |
+| `make layout-figure` | writes `doc/figures/core_layout.png` from the GDS |
+| `make mismatch100` | the mismatch bench for 100 seeds at tt, on the extracted core |
+| `make mismatch-blocks` | the width sigma with one block's mismatch on at a time, 20 seeds each, on the schematic |
+| `make levels`, `make startup` | the levels bench for 20 seeds, and start-up at ss_cold with a plot of VP |
 
-`make test` is what CI runs (`.ci/run`, which also installs the system packages). A whole run
-took about 8 minutes of wall time (58 CPU minutes) on 8 cores, of which the sign-off run is nearly all.
+`make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
+CI_TIME_SENTENCE
 
-The project needs the sign-off tool `signoff` on the PATH, with ngspice, the IHP SG13G2 kit under
-`PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the
-pending list.
+The project needs the sign-off tool `signoff` on the PATH, with ngspice, KLayout's Python module,
+Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in
+`requirements.txt`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every item that failed is on the pending list.
 
 ## Ports
 
@@ -79,14 +91,16 @@ pending list.
 | folder | contents |
 |---|---|
 | `cells` | one subcircuit a file: `s2d`, `ingate`, `scl_buf`, `scl_nand`, `replica_bias`, `driver`, and the levels above, `core` and `falspur` |
-| `benches` | ngspice testbenches and the common fixture |
+| `layout` | the core's drawing script, the replica bias block it places, our own LU.b and wide-metal spacing check, and the figure script |
+| `benches` | ngspice testbenches, the common fixture and the breakpoint grid with its generator |
 | `falspur` | the measurement package (waveform reader, pulse figures, command benches, plot) |
-| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `signoff` | the sign-off configurations of the core and of the whole circuit, the locked limits and the pending list |
 | `tests` | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | design review, datasheet, design notes and figures |
 
 ## Trim
 
-The width falls as the code rises, by 5 to 8% a step (the tail current is 12 + code units). The
-trim bench measures the middle code and then searches the codes by halves for the width nearest
-250 ps, four triggers a code. The datasheet gives the procedure.
+The tail current is Iu (7 + code), 0.64 to 1.27 times its middle-code value, and the width falls
+as the code rises. The trim bench measures the middle code and then searches the codes by halves
+for the width nearest 250 ps, two triggers a code with the first pulse left out. The datasheet
+gives the procedure.

@@ -9,15 +9,19 @@ pulses, so it can share a die with digital circuits.
 
 TRIG is split into a complementary pair (A, AB) by a CMOS inverter and an always-on transmission
 gate, which a weak cross-coupled pair keeps aligned. The input gate converts the pair to SCL
-levels shifted 0.23 V below VDD (D, DB). D goes straight to the lower pair of an SCL NAND and
-through five SCL stages to its upper pair, read inverted (L). After a rising edge both NAND inputs
-are high for the delay of the line, so Y is low for that long. Two SCL buffers (2.5 and 6 times
-a stage) drive a 5 mA NMOS pair with 50 ohm rsil pull-ups, AC coupled through 20 pF a side.
+levels twice: shifted 0.23 V below VDD (D, DB) for the lower pair of an SCL NAND, and
+VDD-referred (E, EB) for the first of five SCL delay stages. The line ends on the NAND's upper
+pair, read inverted (L). After a rising edge both NAND inputs are high for the delay of the line,
+so Y is low for that long. Two SCL buffers (375 and 900 uA) drive a 6 mA NMOS pair with 50 ohm
+rsil pull-ups, AC coupled through 20 pF a side.
 
 Each stage delays by about 0.69 R C, where R is the load that gives a 300 mV swing at the tail
-current. The tail current is 7.5 uA times (12 + code), and a replica loop sets the gate voltage of
-the PMOS triode loads (VP) so that the swing of two replica stages equals a 300 mV reference
-(20 uA through rppd). The width therefore moves as 16 / (12 + code) of its middle-code value.
+current. The tail current is Iu (7 + code), and a replica loop sets the gate voltage of the PMOS
+triode loads (VP) so that the swing of two replica stages equals a 300 mV reference (20 uA through
+rppd). Each load has a fixed rppd beside the PMOS, which keeps the swing linear in the tail
+current where the PMOS nears saturation. The width therefore moves roughly as 11 / (7 + code) of
+its middle-code value, a little less because the input gate, the NAND and the driver are not
+trimmed.
 
 ## Ports
 
@@ -32,7 +36,7 @@ the PMOS triode loads (VP) so that the swing of two replica stages equals a 300 
 
 ## Trim procedure
 
-The width falls as the code rises, by 5 to 8% a step. For each part:
+The width falls as the code rises. For each part:
 
 1. Set the middle code (TRIM2 high, TRIM1 and TRIM0 low) and measure the width at half peak.
 2. If the width is above 250 ps, try code 6, otherwise code 2.
@@ -40,21 +44,16 @@ The width falls as the code rises, by 5 to 8% a step. For each part:
 4. Keep the code whose width lies nearest 250 ps. If code 1 is still narrower than 250 ps, try
    code 0 as well.
 
-The trim bench runs exactly this search with four triggers a code. At tt the search ends at
-code 3, at ss_hot at code 6, at ss_cold at code 4 and at ff_cold at code 1 (whole sign-off run, `trim` bench).
+The trim bench runs exactly this search with two triggers a code, measuring the second pulse.
+TRIM_CODES_SENTENCE
 
 ## Results
 
-Schematic transistors with estimated wire loads, from the whole sign-off run. The README gives
-the table of every row with its worst corner.
-
-| figure | tt | worst corner | requirement |
-|---|---|---|---|
-| width after trim | 253 ps (code 3) | 255 ps (ss_cold, code 4) | 250 +- 30 ps |
-| peak amplitude | 195 mV | 163 mV (ff_cold, code 1) | at least 150 mV |
-| power | 10.3 mW | 12.0 mW (ff_cold) | at most 16 mW at tt |
+RESULTS_DATASHEET
 
 ## Limits of this release
 
-The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is
-not built. The pending list names what is open.
+The core is drawn and every binding row that the specification holds on extracted transistors is
+judged on the extracted core, with the s2d and the driver on schematic transistors. The Verilog-A
+model is not built yet, so the model_agreement and bandwidth rows are not measured. The pending
+list names what is open.
