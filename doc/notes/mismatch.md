@@ -48,3 +48,26 @@ The width has a mean of 244.1 ps and a sigma of 7.5 ps, against the 4 ps that th
 (nominal 242.6 ps). The worst shift of each group of 20 seeds is 17.4, 18.7, 18.6, 14.0 and
 18.3 ps, and 5 of the 100 samples are over 15 ps. The make target exits with an error because the
 row is missed.
+
+## Per block, after re-centring
+
+`make mismatch-blocks` runs the mismatch bench at tt and the middle code for 20 seeds with only one
+block's mismatch draws on (every MOS and resistor of the other blocks gets mm_ok=0 in a copy of the
+netlist), on the schematic, and prints the width sigma of each. mm_ok=0 moves every later draw, so
+these runs are compared by their sigmas, not sample by sample. The first circuit's figures are
+those of the design review (R3.1). The table as committed was run on the cells of this commit
+(schematic width 201.5 ps at code 4 without wire loads on the drawn leaves).
+
+| block | first circuit, sigma (ps) | as committed, sigma (ps) | worst from mean (ps) |
+|---|---|---|---|
+| s2d | 0.01 | 0.01 | 0.0 |
+| input gate | 0.2 | 0.72 | +1.5 |
+| delay stages and replicas (scl_buf) | 3.8 and 0.8 | 1.84 | +3.3 |
+| NAND | 2.2 | 1.34 | -2.8 |
+| replica bias | 1.4 | 0.98 | -2.4 |
+| driver | 3.7 | 1.71 | -4.4 |
+
+Their root sum of squares is 3.1 ps. The rppd beside each load takes most of the stage term,
+because a stage's low level no longer hangs on a load near saturation, and the faster driver
+edges (rppd loads in the pre-stages) halve the driver's share. The input gate grew with its second
+pair, whose offset moves E against D.

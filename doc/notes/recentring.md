@@ -80,3 +80,31 @@ output tail is now 6 mA (120 fingers of the IDRV diode), which gave 188 mV there
 Fewer, wider fingers on the input gate tails (5 um against the 1 um VNF diode fingers) raised
 their VDSAT, and the headroom bench read -46.7 mV at ss_hot. The tails are on 2 um fingers now,
 matched to the VNF diode, and the input gate pair is 6 um, which gave 8.6 mV and then more.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow, on the drawn core as committed: `signoff sim` with a scratch configuration that
+includes `signoff/falspur.toml` and adds six corners, for the trim (input gate, line, NAND, s2d and
+driver on the whole circuit), loop and start-up (replica bias), headroom and levels benches. The
+four locked corners ran in the same call.
+
+| corner | process, supply, temperature, passives | width after trim (code) | peak | phase margin | start-up | headroom | level offset |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 1.20 V, 27 C, typ | 255.4 ps (3) | 221.4 mV | 85.8 deg | 86.5 ns | 50.4 mV | 1.97 mV |
+| ss_hot | ss, 1.08 V, 85 C, wcs | 248.0 ps (5) | 245.7 mV | 87.1 deg | 58.0 ns | 29.8 mV | 1.29 mV |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 245.5 ps (2) | 186.0 mV | 83.4 deg | 83.6 ns | 60.8 mV | 2.15 mV |
+| ss_cold | ss, 1.08 V, -40 C, wcs | 251.1 ps (4) | 218.2 mV | 84.5 deg | 63.3 ns | 55.5 mV | 0.15 mV |
+| ff_hot_low | ff, 1.08 V, 85 C, wcs | 248.7 ps (5) | 255.6 mV | 86.0 deg | 113.6 ns | 8.3 mV | 3.09 mV |
+| ss_cold_bcs_low | ss, 1.08 V, -40 C, bcs | 245.4 ps (3) | 162.9 mV | 85.6 deg | 11.5 ns | 34.1 mV | 0.81 mV |
+| ss_cold_bcs_high | ss, 1.32 V, -40 C, bcs | 247.7 ps (2) | 183.0 mV | 84.9 deg | 76.2 ns | 56.9 mV | 0.71 mV |
+| ff_cold_wcs_low | ff, 1.08 V, -40 C, wcs | 245.3 ps (4) | 233.8 mV | 83.2 deg | 87.9 ns | 71.6 mV | 0.35 mV |
+| ff_cold_wcs_high | ff, 1.32 V, -40 C, wcs | 245.3 ps (3) | 260.2 mV | 82.6 deg | 90.3 ns | 99.1 mV | 0.44 mV |
+| ss_hot_bcs_high | ss, 1.32 V, 85 C, bcs | 254.0 ps (3) | 185.5 mV | 87.6 deg | 73.8 ns | 26.9 mV | 5.28 mV |
+
+Every block works at every crossing and every row holds. The trimmed codes run from 2 to 5, so
+one code is left at each end for mismatch. The peak is lowest where the cold rsil at bcs meets a
+slow, low supply (162.9 mV at ss_cold_bcs_low). That is 8.6% above the specification's 150 mV but
+below the 180 mV that we aimed at for room, so it is the next figure to raise. Each mA more of
+output tail gave about 24 mV at ff_cold on the schematic and costs 1.2 mW. The least headroom is
+the driver's output pair at ff_hot_low (8.3 mV), where the hot rsil at wcs drops the most.
