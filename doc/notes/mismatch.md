@@ -71,3 +71,15 @@ Their root sum of squares is 3.1 ps. The rppd beside each load takes most of the
 because a stage's low level no longer hangs on a load near saturation, and the faster driver
 edges (rppd loads in the pre-stages) halve the driver's share. The input gate grew with its second
 pair, whose offset moves E against D.
+
+## 100 samples on the extracted core
+
+`make mismatch100` on the drawn core as committed (extracted core, s2d and driver on the
+schematic, tt, middle code) gives a nominal width of 240.3 ps and a width sigma of 4.89 ps over 100
+seeds. The largest shift is 12.3 ps (sample 5), no sample is over 15 ps and two are over 12 ps.
+The worst shift of each group of 20 seeds is 12.3, 8.8, 8.4, 12.3 and 9.6 ps. So the row holds,
+but the sigma is still above the 4 ps that we budgeted for a safe margin, and 12.3 ps is the
+figure to watch. The schematic per-block table adds up to 3.1 ps at 201.5 ps, which is 1.5% of the
+width; the extracted line is 19% slower and carries its own wiring, and scaled to 240 ps that
+share alone gives 3.7 ps. The next step is the same table on the extracted core, which needs the
+core's devices grouped by block in the extracted netlist.
