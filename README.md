@@ -27,33 +27,41 @@ estimated wire loads.
 
 ## Results
 
-Schematic transistors with estimated wire loads, from the whole sign-off run
-(`signoff run signoff/falspur.toml`, its `spec/table.md`), on the cells as committed. The worst corner is given for each
-row. Rows not met stand in `signoff/pending` with their reason.
+From the CI run of `.ci/run` on a clean clone of commit c71abe2 (`signoff run signoff/falspur.toml`,
+its `spec/table.md` and `spec/values.csv`). Every row simulates the extracted core with the s2d and
+the driver on schematic transistors with estimated wire loads, so signoff labels each row "met on
+the schematic" (the pending row `extracted_rows` says why). The headroom and loop rows run on the
+schematic leaves, because they probe devices by name. The worst corner is given for each row.
 
 | row | requirement | worst | at | status |
 |---|---|---|---|---|
-| pulse_width (after trim) | 220 to 280 ps | 254.9 ps | ss_cold | met |
-| width_mismatch (20 seeds) | at most 15 ps | 17.4 ps | tt, sample 9 | missed, pending |
-| peak_amplitude | at least 150 mV | 163.3 mV | ff_cold | met |
-| supply_disturbance | at most 8 mV | 1.14 mV | ff_cold | met |
-| ripple_delay | at most 10 ps | 11.3 ps | ss_cold | missed, pending |
-| power | at most 16 mW at tt | 10.3 mW | tt | met |
-| phase_margin | at least 55 deg | 76.3 deg | ss_cold | met |
+| pulse_width (after trim) | 220 to 280 ps | 255.4 ps (code 3) | tt | met, 245.5 to 255.4 ps over the corners |
+| width_mismatch (20 seeds) | at most 15 ps | 12.3 ps | tt, sample 5 | met |
+| peak_amplitude | at least 150 mV | 185.9 mV | ff_cold | met |
+| supply_disturbance | at most 8 mV | 2.71 mV | ff_cold | met |
+| ripple_delay | at most 10 ps | 3.82 ps | ss_cold | met |
+| power | at most 16 mW at tt | 12.1 mW | tt | met |
+| phase_margin (codes 0, 4, 7) | at least 55 deg | 83.4 deg | ff_cold | met |
 | function_typical | 16 pulses at tt | 16 | tt | met |
 | function | 16 pulses | 16 | every corner | met |
-| startup | at most 1000 ns | 74.4 ns | ff_cold | met |
+| startup | at most 1000 ns | 86.5 ns | tt | met |
 | model_agreement | at most 10% | not measured | | model not built, pending |
-| width_untrimmed (stretch) | 200 to 300 ps | 222.6 ps | ff_cold | met |
+| width_untrimmed (stretch) | 200 to 300 ps | 217.1 to 263.3 ps | ff_cold, ss_hot | met |
 | bandwidth (stretch) | at least 2.5 GHz | not measured | | model not built |
-| delay_floor (project) | at most 1 ps | 0.013 ps | ss_hot | met |
-| headroom (project) | at least 0 mV | 8.3 mV | ss_hot | met |
+| delay_floor (project) | at most 1 ps | 0.031 ps | ss_hot | met |
+| level_offset (project) | at most 10 mV | 2.15 mV | ff_cold | met |
+| headroom (project, schematic) | at least 0 mV | 29.8 mV | ss_hot | met |
+
+The trim search selects code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The core's own
+configuration (`signoff run signoff/core.toml`) ends `SIGNOFF PASS` in the same run: zero DRC
+errors, an LVS match, the `y_width` row at every corner, our own LU.b and wide-metal spacing row
+(`layout_rules`, 0 violations) and the planted layout fault caught.
 
 ![Pulse at tt](doc/figures/pulse_tt.png)
 
-The last of 16 pulses of the train bench at tt and the trimmed code (3), from `make run`
-(`signoff sim signoff/falspur.toml train --corner tt` on schematic transistors, then
-`python3 -m falspur.plot`).
+The last of 16 pulses of the train bench at tt and the trimmed code (3), from the same CI run
+(`build/signoff/falspur/spec/train/tt/train_train.dat`, plotted by `python3 -m falspur.plot`;
+`make run` makes the same plot from `signoff sim`).
 
 ## Commands
 
@@ -68,7 +76,8 @@ The last of 16 pulses of the train bench at tt and the trimmed code (3), from `m
 | `make levels`, `make startup` | the levels bench for 20 seeds, and start-up at ss_cold with a plot of VP |
 
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
-CI_TIME_SENTENCE
+The CI run on a clean clone with an empty HOME took 20 min 17 s of wall time (146 CPU
+minutes) on 8 cores, nearly all of it the two sign-off runs.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, KLayout's Python module,
 Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in

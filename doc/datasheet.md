@@ -45,11 +45,24 @@ The width falls as the code rises. For each part:
    code 0 as well.
 
 The trim bench runs exactly this search with two triggers a code, measuring the second pulse.
-TRIM_CODES_SENTENCE
+On the extracted core the search ends at code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold
+(CI run of commit c71abe2, `trim` bench). The middle code gives 240.3, 263.3, 217.1 and 251.1 ps
+there.
 
 ## Results
 
-RESULTS_DATASHEET
+Extracted core with the s2d and the driver on schematic transistors, from the CI run of commit
+c71abe2. The README gives the table of every row with its worst corner.
+
+| figure | tt | worst corner | requirement |
+|---|---|---|---|
+| width after trim | 255.4 ps (code 3) | 245.5 ps (ff_cold, code 2) | 250 +- 30 ps |
+| peak amplitude | 221.4 mV | 185.9 mV (ff_cold, code 2) | at least 150 mV |
+| power | 12.1 mW | | at most 16 mW at tt |
+| supply disturbance | 1.94 mV | 2.71 mV (ff_cold) | at most 8 mV |
+| ripple delay shift | 1.42 ps | 3.82 ps (ss_cold) | at most 10 ps |
+
+The core is 157.3 x 180.0 um (28,319 um2).
 
 ## Limits of this release
 

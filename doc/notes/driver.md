@@ -11,6 +11,9 @@ The figures below come from the scratch testbench with the first delay stage (2.
 4.4/0.26 um stage load and its tails 2.5 and 6 times the 45/1 um stage tail. The whole sign-off
 run covers the driver as it is now, through the trim, train and ripple benches.
 
+The pre-stages now run at 375 and 900 uA (2.5 and 6 VN diodes) with an rppd beside each PMOS load,
+and the output tail is 6 mA (re-centring notes, Driver amplitude).
+
 ## Ports
 
 | Port | Direction | Description |

@@ -10,6 +10,13 @@ set the common error of every tail (see the mismatch notes). The OTA PMOS mirror
 because the OTA input pair sat at the saturation edge at ss_hot. The core has two replica stages
 on REP. The whole sign-off run covers the block as it is now (`loop` and `startup` rows).
 
+Since then the trim law is Iu (7 + code) with 14 fixed units and 2, 4 and 8 switched ones, turned
+round 1:5.5 by a 24 um diode into a VN diode of six 7.5/1 um fingers, and the stage tails are 8 of
+those fingers, a third above the diode. VN has 5.4 pF. The loads beside VP now include an rppd, so
+VP sits higher and the loop crosses unity at 4.9 to 12.4 MHz with 82 to 88 degrees of margin over
+codes 0, 4 and 7 (re-centring notes, Crossings). REP is a port of the drawn core, as a monitor of
+the replica swing.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -18,7 +25,7 @@ on REP. The whole sign-off run covers the block as it is now (`loop` and `startu
 | TRIM2, TRIM1, TRIM0 | in | CMOS trim code, TRIM2 the MSB, 3'b100 is the middle code. Gates only |
 | REP | in | low output of the replica stage, the non-inverting OTA input |
 | VP | out | load gate line, OTA output, decoupled to VDD |
-| VN | out | trimmed tail gate line, 15 fingers carry 7.5 uA x (12 + code) |
+| VN | out | trimmed tail gate line (first circuit: 15 fingers carry 7.5 uA x (12 + code)) |
 | VNF | out | fixed tail gate line, 7.5 uA per finger at every code |
 | IDRV | out | 50 uA sourced into the driver mirror diode |
 | VDD, VSS | supply | |
