@@ -33,7 +33,9 @@ the row ends (about 175 ohm end to end), which saves about 1 fF of poly on each 
 ## Wiring capacitance
 
 The first drawing made the line 55% slower than the schematic. Wiring capacitance per node, from
-the extracted netlists of `signoff run signoff/core.toml`, first drawing and as committed:
+the extracted netlists of `signoff run signoff/core.toml`, for the first drawing and for the
+second drawing on the cells of commit db571a1 (14 um stage pairs; the 16 um pairs of the cells as
+committed widen the columns slightly and were not measured node by node):
 
 | node | first drawing, total (fF) | coupling to its complement | as committed, total (fF) | coupling |
 |---|---|---|---|---|
@@ -55,8 +57,14 @@ left as it is.
 | netlist | MOS | rppd | capacitors | `benches/core.sp` at tt, CPU |
 |---|---|---|---|---|
 | first drawing | 759 (62 dummies) | 62 | 684 | 17.7 s |
-| as committed | 428 | 42 | 653 | 8.4 s |
+| second drawing, cells of db571a1 | 428 | 42 | 653 | 8.4 s |
+| as committed (CI run of 578866c) | 415 | 42 | 656 | not timed alone |
 | schematic | 75 | | | 1.4 s |
+
+The CPU times are single ngspice runs of `benches/core.sp` through `signoff sim signoff/core.toml
+core --corner tt`, with and without `--schematic`, on a shared machine (they varied by up to 40%
+between repeats). The whole circuit's width run takes 60 to 70 s on the extracted core against
+12 s on the schematic (bench notes).
 
 ## Planted fault
 
@@ -64,3 +72,15 @@ left as it is.
 while keeping its Metal1 rail, a slip that DRC-clean metal can hide. Our own LU.b measurement
 (`layout/rules.py`) then finds N+ areas beyond 20 um of a tie, and the fault check of
 `signoff run signoff/core.toml` catches it on the `layout_rules` row.
+
+## Failures met while drawing
+
+- Wider tail fingers (15 um in the VN diode and the stage tails) made `layout/replica_bias.py` stop
+  with "row reaches 20.1 um from its ties": its rows have ties along one edge only, so a finger
+  that tall leaves N+ beyond the 18 um the script allows under LU.b's 20 um. The tails went back to
+  7.5 um fingers.
+- The planted fault `ota_tail_short` rebuilds the layout, and under a rebuilt layout only nets
+  labelled in the top cell can be probed. The start-up bench read the replica output inside the
+  core (v(xdut.xcore.rep)), so the faulted run ended with "no such vector rep" and the fault was
+  not caught. REP is now a port of the core, labelled on its Metal2 track, and the start-up and
+  levels benches probe v(xdut.rep); the fault is caught on the startup row.
