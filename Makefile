@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIG := signoff/falspur.toml
 TRAIN := build/signoff/falspur.sim.train/spec/train/tt
 
-.PHONY: all setup run test pytest signoff mismatch100 mismatch-blocks levels startup layout layout-figure clean
+.PHONY: all setup run test pytest signoff model model-records mismatch100 mismatch-blocks levels startup \
+	layout layout-figure clean jitter pulse-corners width-temperature
 
 all: run
 
@@ -18,17 +19,33 @@ run: setup
 	signoff sim $(CONFIG) train --corner tt
 	$(PYTHON) -m falspur.plot train $(TRAIN)/train_train.dat doc/figures/pulse_tt.png
 
-test: layout pytest signoff
+test: layout model pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	cat signoff/pending
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
+# The Verilog-A blocks, built by OpenVAF; the model bench builds its own copy in each run
+model: setup
+	$(PYTHON) -m falspur.model compile build/model
+
 # Longer runs, recorded under doc/notes
+
+# Model records: width against trim code at the four corners (with the transistor widths of
+# the trim search that make pulse-corners leaves), width against trigger rate (with one rate on
+# the extracted transistors) and the spectrum, each from the model bench's fit at its corner.
+MODEL_RUNS := build/records/model/spec/model
+model-records: setup
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold,ss_cold -j 4 --out build/records/model
+	$(PYTHON) -m falspur.model codes doc/figures/width_code.png $(CURVE_TRIM) \
+		$(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold $(MODEL_RUNS)/ss_cold
+	$(PYTHON) -m falspur.model rates doc/figures/width_rate.png $(MODEL_RUNS)/tt
+	$(PYTHON) -m falspur.model spectrum doc/figures/spectrum_tt.png $(MODEL_RUNS)/tt
+
 mismatch100: setup
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100
 
@@ -64,3 +81,36 @@ layout-figure: layout
 
 clean:
 	rm -rf build
+
+# Datasheet curves from the extracted core. width-temperature takes its netlist from the tt
+# trim folder of pulse-corners, and runs the tt trim alone when that folder is missing.
+CURVES := build/curves
+CURVE_TRIM := $(CURVES)/trim/spec/trim
+
+# The corners run in one signoff sim, two at a time, because a later run into the same
+# --out folder empties it, and the other corners' folders with it.
+pulse-corners: setup
+	signoff sim $(CONFIG) trim --corner tt,ss_hot,ff_cold,ss_cold -j 2 --out $(CURVES)/trim
+	$(PYTHON) -m falspur.curves pulse-corners $(CURVE_TRIM) doc/figures/pulse_corners.png
+
+$(CURVE_TRIM)/tt/cells.spice:
+	signoff sim $(CONFIG) trim --corner tt --out $(CURVES)/trim
+
+width-temperature: setup $(CURVE_TRIM)/tt/cells.spice
+	$(PYTHON) -m falspur.curves width-temperature $(CURVE_TRIM)/tt $(CURVES)/temperature doc/figures/width_temperature.png
+
+# Jitter estimate of the delay line from .noise at the four corners, two ngspice runs at a time.
+# The extracted netlist is copied first, because a new trim run empties its folder. When the
+# folder is missing, the tt trim runs into a folder of its own.
+TRIM_TT := build/signoff/falspur.sim.trim/spec/trim/tt
+JITTER := build/jitter
+JITTER_CORNERS := tt ss_hot ff_cold ss_cold
+jitter: setup
+	mkdir -p $(JITTER)
+	cp $(TRIM_TT)/cells.spice $(TRIM_TT)/header.spice $(JITTER)/ 2> /dev/null || \
+		{ signoff sim $(CONFIG) trim --corner tt -j 1 --out $(JITTER)/trim && \
+		cp $(JITTER)/trim/spec/trim/tt/cells.spice $(JITTER)/trim/spec/trim/tt/header.spice $(JITTER)/; }
+	$(PYTHON) -m falspur.jitter resistors $(JITTER)
+	printf '%s\n' $(JITTER_CORNERS) | \
+		xargs -P 2 -I {} $(PYTHON) -m falspur.jitter corner {} $(JITTER) > /dev/null
+	$(PYTHON) -m falspur.jitter table $(JITTER) $(JITTER_CORNERS)

@@ -1,6 +1,8 @@
 * Falspur bench fixture: package, trim, trigger and port loads
 .include cells/falspur.sp
 
+.include benches/port.inc
+
 * package
 lpkg vext vpkg 1n
 rpkg vpkg VDD 0.5
@@ -14,13 +16,4 @@ rtrim2 trim2src TRIM2 1k
 rtrim1 trim1src TRIM1 1k
 rtrim0 trim0src TRIM0 1k
 
-* trigger through 50 ohm
-rtrig trigsrc TRIG 50
-
 xdut TRIG IBIAS TRIM2 TRIM1 TRIM0 PADP PADN VDD 0 falspur
-
-* port, 50 ohm and 200 fF a pad
-rpadp PADP 0 50
-cpadp PADP 0 200f
-rpadn PADN 0 50
-cpadn PADN 0 200f

@@ -58,6 +58,64 @@ def plot_startup(source, target):
     plt.close(figure)
 
 
+def plot_codes(table, measured, target):
+    """Model width against trim code, one line a corner, with the transistor widths as squares."""
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    for corner, widths in table.items():
+        codes = sorted(widths)
+        line, = axis.plot(codes, [widths[code] for code in codes], marker="o", markersize=3,
+                          label=corner)
+        points = sorted(measured.get(corner, {}))
+        axis.plot(points, [measured[corner][code] for code in points], marker="s",
+                  linestyle="none", markersize=5, markerfacecolor="none", color=line.get_color())
+    axis.axhspan(220, 280, color="tab:green", alpha=0.08)
+    axis.axhline(250, color="tab:gray", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("width (ps)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_rates(table, checks, target):
+    """Model width against trigger rate, with the transistor checks as points."""
+    rates = sorted(table)
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.semilogx(rates, [table[rate][0] for rate in rates], marker="o", markersize=3,
+                  label="model, tt, code 4")
+    for rate, (width, _) in checks.items():
+        axis.semilogx([rate], [width], marker="s", color="tab:red", linestyle="none")
+    if checks:
+        axis.lines[-1].set_label("extracted transistors")
+    axis.set_xlabel("trigger rate (MHz)")
+    axis.set_ylabel("width (ps)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_spectrum(frequency, level, lower, upper, target):
+    """Line spectrum of the model's pulse train in dB, with the -10 dB band marked."""
+    shown = frequency <= 6e9
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.plot(frequency[shown] / 1e9, level[shown], color="tab:blue", linewidth=0.8)
+    axis.axhline(-10, color="tab:gray", linestyle="--", linewidth=0.8)
+    for edge in (lower, upper):
+        axis.axvline(edge / 1e9, color="tab:red", linewidth=0.8)
+    axis.set_title(f"-10 dB from {lower / 1e9:.2f} to {upper / 1e9:.2f} GHz", fontsize=10)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dB")
+    axis.set_ylim(-40, 3)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 PLOTS = {"train": plot, "startup": plot_startup}
 
 

@@ -28,8 +28,10 @@ class Setup:
                 raise MeasureError(f"{path} does not exist")
 
 
-def simulate(setup, body, output, code, tag, header=None, netlist=None):
-    """Run one deck built from a bench body and return the path of its wrdata file."""
+def simulate(setup, body, output, code, tag, header=None, netlist=None, extra=""):
+    """Run one deck built from a bench body and return the path of its wrdata file.
+
+    extra holds lines that the body needs ahead of it, such as parameters or model cards."""
     folder = setup.folder
     result = folder / output
     kept = folder / f"{Path(output).stem}_{tag}.dat"
@@ -42,11 +44,14 @@ def simulate(setup, body, output, code, tag, header=None, netlist=None):
         f".include {header or setup.header}\n"
         f".include {netlist or setup.netlist}\n"
         f".param code={code}\n"
-        f".include {ROOT / body}\n"
+        + (extra.rstrip() + "\n" if extra else "")
+        + f".include {ROOT / body}\n"
         ".end\n")
     log = folder / f"{tag}.log"
     with open(log, "w") as stream:
+        # The bench bodies include each other by paths from the project's root.
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                env={**os.environ, "NGSPICE_INPUT_DIR": str(ROOT)},
                                 stdout=stream, stderr=subprocess.STDOUT).returncode
 
     # ngspice can exit 0 after a failed analysis, so the log is read as well
@@ -164,8 +169,14 @@ def trained(bench):
     return run
 
 
+def model(setup):
+    # imported here, since the model bench builds on this module
+    from . import model as bench
+    return bench.run(setup)
+
+
 RUNS = {"trim": trim, "mismatch": mismatch, "train": trained("train"),
-        "ripple": trained("ripple")}
+        "ripple": trained("ripple"), "model": model}
 
 
 def main(argv=None):

@@ -7,7 +7,7 @@ import numpy as np
 
 from .errors import MeasureError
 
-SCALES = ("time", "frequency")
+SCALES = ("time", "frequency", "v-sweep")
 
 
 def _layout(path, header):
@@ -73,7 +73,8 @@ def read(path, names):
     header = [name.lower() for name in title]
     scale = header[0]
     if scale not in SCALES:
-        raise MeasureError(f"{path}: first column is '{title[0]}', expected time or frequency")
+        raise MeasureError(
+            f"{path}: first column is '{title[0]}', expected time, frequency or v-sweep")
     first = top + 1
     body = lines[first:]
     data_line = next((line for line in body if line.strip()), None)

@@ -87,7 +87,7 @@ def write(tmp_path, text):
     ("", ["vdiff"], "empty file"),
     ("\n  \n", ["vdiff"], "empty file"),
     (" time vdiff\n 0 1\n", ["vdiff"], "fewer than two"),
-    (" index vdiff\n 0 1\n 1 2\n", ["vdiff"], "expected time or frequency"),
+    (" index vdiff\n 0 1\n 1 2\n", ["vdiff"], "expected time, frequency or v-sweep"),
     (" time vdiff\n 0 1\n 1 2\n", ["v(vdd)"], "no column 'v(vdd)'"),
     (" time vdiff\n 0 1\n 1 nan\n 2 3\n", ["vdiff"], "line 3: 'vdiff' is not finite"),
     (" time vdiff\n 0 1\n 1 2\n 1 3\n", ["vdiff"], "line 4: time does not increase"),

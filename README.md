@@ -74,13 +74,17 @@ The last of 16 pulses of the train bench at tt and the trimmed code (3), from th
 | `make mismatch100` | the mismatch bench for 100 seeds at tt, on the extracted core |
 | `make mismatch-blocks` | the width sigma with one block's mismatch on at a time, 20 seeds each, on the schematic |
 | `make levels`, `make startup` | the levels bench for 20 seeds, and start-up at ss_cold with a plot of VP |
+| `make model` | builds the Verilog-A blocks with OpenVAF into `build/model` |
+| `make model-records` | the model bench at the four corners, then the model's width against trim code and trigger rate (with one rate on the extracted transistors) and its spectrum, with plots |
+| `make pulse-corners`, `make width-temperature` | the trimmed pulse at the four corners, and the untrimmed width from -40 to 85 C, on the extracted core, with plots |
+| `make jitter` | the timing jitter estimate of the delay line from `.noise`, with the check that the poly resistors make noise |
 
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
 The CI run on a clean clone with an empty HOME took 20 min 17 s of wall time (146 CPU
 minutes) on 8 cores, nearly all of it the two sign-off runs.
 
-The project needs the sign-off tool `signoff` on the PATH, with ngspice, KLayout's Python module,
-Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in
+The project needs the sign-off tool `signoff` on the PATH, with ngspice, OpenVAF, KLayout's Python
+module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in
 `requirements.txt`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every item that failed is on the pending list.
 
@@ -100,9 +104,10 @@ Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the pack
 | folder | contents |
 |---|---|
 | `cells` | one subcircuit a file: `s2d`, `ingate`, `scl_buf`, `scl_nand`, `replica_bias`, `driver`, and the levels above, `core` and `falspur` |
+| `model` | the Verilog-A model, one module a block: `s2d`, `scl_stage`, `scl_nand`, `driver` |
 | `layout` | the core's drawing script, the replica bias block it places, our own LU.b and wide-metal spacing check, and the figure script |
 | `benches` | ngspice testbenches, the common fixture and the breakpoint grid with its generator |
-| `falspur` | the measurement package (waveform reader, pulse figures, command benches, plot) |
+| `falspur` | the measurement package (waveform reader, pulse figures, command benches, model fits, records, plots) |
 | `signoff` | the sign-off configurations of the core and of the whole circuit, the locked limits and the pending list |
 | `tests` | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | design review, datasheet, design notes and figures |
