@@ -35,13 +35,14 @@ model: setup
 
 # Longer runs, recorded under doc/notes
 
-# Model records: width against trim code at the four corners (with the transistor widths of
-# the trim search that make pulse-corners leaves), width against trigger rate (with one rate on
-# the extracted transistors) and the spectrum, each from the model bench's fit at its corner.
+# Model records: width against trim code at the four corners (the model fitted at each code
+# and corner, beside the transistors of the same run), width against trigger rate (with one
+# rate on the extracted transistors) and the spectrum, from the model bench's runs.
 MODEL_RUNS := build/records/model/spec/model
+JOBS ?= 4
 model-records: setup
 	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold,ss_cold -j 4 --out build/records/model
-	$(PYTHON) -m falspur.model codes doc/figures/width_code.png $(CURVE_TRIM) \
+	FALSPUR_JOBS=$(JOBS) $(PYTHON) -m falspur.model codes doc/figures/width_code.png \
 		$(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold $(MODEL_RUNS)/ss_cold
 	$(PYTHON) -m falspur.model rates doc/figures/width_rate.png $(MODEL_RUNS)/tt
 	$(PYTHON) -m falspur.model spectrum doc/figures/spectrum_tt.png $(MODEL_RUNS)/tt

@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed before the first circuit by reading and hand calculation, and a second
 reading of the architecture added two cases. The first circuit was then read with scratch runs
-(R3), the plan for the drawn core was read against the sign-off tool (N), and the changes that
-re-centred the schematic were reviewed with schematic runs before they were kept (A). Each row
+(R3), the plan for the drawn core was read against the sign-off tool (N), the changes that
+re-centred the schematic were reviewed with schematic runs before they were kept (A), and the
+model bench was read with runs of its own at six corners and with mutants of its code (M). Each row
 below gives the failing case, its severity, the fix in the circuit or the bench, and the test or
 run that covers it. Figures quoted here come
 from the runs named in the last column, whose records are in the design notes.
@@ -235,3 +236,63 @@ from the runs named in the last column, whose records are in the design notes.
      - low
      - Comments and notes updated.
      - Cells and notes as committed.
+   * - M1
+     - The spectrum was resampled at the trace's smallest step (10 fs), a 1.28e8-point FFT
+       that took 6 GB a run, 24 GB with four corners at once.
+     - medium
+     - A fixed grid of 20,000 points a period (1 ps at 50 MHz).
+     - Test with a 10 fs step in the trace; row ``bandwidth``.
+   * - M2
+     - The width against trim code scaled the middle code's poles by 11 / (7 + code) and its
+       gains by the root. Fits at codes 0 and 7 moved the stage pole as about I^-0.75 with the
+       gain nearly fixed, and the scaled model read 6.6% wide at tt, code 0.
+     - medium
+     - The record fits the model at every code and corner from its own transistor run, which
+       also gives the transistor width at every code.
+     - ``make model-records`` (model notes, Width against trim code).
+   * - M3
+     - Nothing compared the model's amplitude with the transistors: with the tail current
+       doubled the model peak read 442 mV against 220 mV and every row held.
+     - medium
+     - Project row ``model_peak_agreement`` (model against transistor peak, at most 10%).
+     - Row ``model_peak_agreement`` at every corner.
+   * - M4
+     - Mutants that halve the width error, double the tail or the stage swing, or keep the
+       first trigger edge passed the tests, and the block fits had none.
+     - medium
+     - Tests that fit the line, the NAND and the driver on traces written from known cards, and
+       test the figures with unequal values in both orders.
+     - ``tests/test_model.py``.
+   * - M5
+     - Width figures were judged on pulses down to 20 mV, so the fault run read a width
+       agreement of 0.55% on a 51 mV pulse.
+     - low
+     - Peaks are measured down to 20 mV, widths only on pulses of 75 mV and more; a smaller
+       pulse leaves the width rows unmeasured.
+     - Test of the small-pulse case; faults check.
+   * - M6
+     - The s2d fit had an offset that the module lacked, and its linear range ran to the
+       fit's bound at ss_cold because the latch steps within one sweep point.
+     - low
+     - ``offset_v`` in the s2d module; the linear range stops at half the sweep step, which
+       the notes state.
+     - s2d fit error in each run's ``model_blocks.spice``.
+   * - M7
+     - The input gate's gain is not identified, since its rail-to-rail input saturates the
+       tanh for any gain, and the fit stopped at a worse point than another start.
+     - low
+     - Three starting gains, the best fit kept. The gain of these pairs is stated as
+       unidentified in the notes.
+     - Model notes.
+   * - M8
+     - ``bw10_low_ghz`` reads the first line of the 50 MHz train, not a -10 dB point.
+     - low
+     - The convention is stated beside the figure in the notes and the datasheet.
+     - Row ``bandwidth``.
+   * - M9
+     - The fault's text said the pull-ups come from the driver's own bench; the pull-up comes
+       from the drains of the whole-circuit run.
+     - low
+     - Patch header and configuration comment reworded.
+     - ``tests/faults/driver_pullup_short.patch``.
+

@@ -131,18 +131,6 @@ def temperature_header(source, temperature, target):
     return target
 
 
-def spiceinit(tt_folder):
-    """The .spiceinit of the sign-off run that left tt_folder (its spec/trim/tt)."""
-    path = Path(tt_folder).resolve().parents[2] / "spice" / ".spiceinit"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    if "num_threads=1" not in text.replace(" ", ""):
-        raise MeasureError(f"{path}: does not set num_threads=1")
-    return text
-
-
 def width_at_temperature(tt_folder, work, temperature):
     tt_folder = Path(tt_folder).resolve()
     netlist = tt_folder / "cells.spice"
@@ -153,7 +141,7 @@ def width_at_temperature(tt_folder, work, temperature):
 
     # The decks need the kit's OSDI models and the project root as a source path, as the
     # sign-off run had them, so its .spiceinit goes into each deck's folder.
-    (folder / ".spiceinit").write_text(spiceinit(tt_folder))
+    (folder / ".spiceinit").write_text(runner.spiceinit_above(tt_folder))
     header = temperature_header(tt_folder / "header.spice", temperature, folder / "header.spice")
     setup = SimpleNamespace(folder=folder, header=header, netlist=netlist)
     figures = runner.width_at(setup, runner.MIDDLE_CODE, f"code{runner.MIDDLE_CODE}")

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,8 +31,12 @@ PERIOD = 20e-9
 TRIGGERS = 65
 MODEL_STEP = 5e-12
 SPECTRUM_PULSES = 64
-# Pulses far below the peak limit are still measured, so that a weak driver reads as a figure.
+# 1 ps at 50 MHz, a fixed grid whatever the smallest step of the trace
+SPECTRUM_POINTS = 20000
+# Pulses far below the peak limit still give a peak, so that a weak driver reads as a
+# figure; their width is left out.
 PULSE_MINIMUM = 0.02
+WIDTH_MINIMUM = 0.075
 BLOCKS = "model_blocks.spice"
 
 CORE = "v(xdut.xcore.{})"
@@ -127,7 +132,7 @@ def zero_crossings(y, step=STEP):
     return (index + y[index] / (y[index] - y[index + 1])) * step
 
 
-def _fit(name, response, outputs, start, lower, upper, scale):
+def _fit(name, response, outputs, start, lower, upper, scale, check=True):
     """Least squares of the waveform windows, with each zero crossing weighted heavily.
 
     An offset turns into time through the edge's slope, so the crossings carry the delay that
@@ -151,7 +156,8 @@ def _fit(name, response, outputs, start, lower, upper, scale):
 
     result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
     waveform = np.concatenate([response(result.x, index) - y for index, y in enumerate(outputs)])
-    return result.x, _checked(name, _rms(waveform), scale)
+    rms = _rms(waveform)
+    return result.x, _checked(name, rms, scale) if check else rms
 
 
 def _checked(name, rms, scale):
@@ -162,16 +168,22 @@ def _checked(name, rms, scale):
     return rms
 
 
-def fit_stage(name, inputs, outputs, swing):
-    """Gain and pole of swing tanh(gain x / swing) behind one pole, from waveform windows."""
+def fit_stage(name, inputs, outputs, level):
+    """Swing, gain and pole of swing tanh(gain x / swing) behind one pole, from waveform windows.
+
+    level is the settled output, which a finite gain leaves a little below the swing, so the
+    swing is fitted near it rather than set to it."""
     def response(point, index):
-        gain, tau_ps = point
+        swing, gain, tau_ps = point
         return first_order(swing * np.tanh(gain * inputs[index] / swing), tau_ps * 1e-12,
                            outputs[index][0])
 
-    (gain, tau_ps), rms = _fit(name, response, outputs, [2.0, 30.0], [0.05, 0.2], [50.0, 2000.0],
-                               swing)
-    return gain, tau_ps * 1e-12, rms
+    # The input gate's pairs see a rail-to-rail input that saturates the tanh at almost any
+    # gain, so the fit starts from several gains and keeps the best.
+    fits = [_fit(name, response, outputs, [level, gain, 30.0], [0.8 * level, 0.05, 0.2],
+                 [1.5 * level, 50.0, 2000.0], level, check=False) for gain in (0.5, 2.0, 8.0)]
+    (swing, gain, tau_ps), rms = min(fits, key=lambda fit: fit[1])
+    return swing, gain, tau_ps * 1e-12, _checked(name, rms, level)
 
 
 def fit_pole(name, targets, outputs):
@@ -204,22 +216,23 @@ def fit_chain(name, inputs, outputs, first, second):
     return result.x[0] * 1e-12, result.x[1] * 1e-12, _checked(name, _rms(result.fun), second_swing)
 
 
-def fit_nand(name, uppers, lowers, outputs, swing):
-    """Gains of both pairs, the output pole and the pole of the lower pair's steering.
+def fit_nand(name, uppers, lowers, outputs, level):
+    """Swing, gains of both pairs, the output pole and the pole of the lower pair's steering.
 
     The lower pair must first move the stacked pair's common node, so its steering term
-    lags on its own before the product."""
+    lags on its own before the product. level is the idle output's size."""
     def response(point, index):
-        upper_gain, lower_gain, tau_ps, lower_tau_ps = point
+        swing, upper_gain, lower_gain, tau_ps, lower_tau_ps = point
         upper = (1 + np.tanh(upper_gain * uppers[index] / swing)) / 2
         lower = (1 + np.tanh(lower_gain * lowers[index] / swing)) / 2
         lower = first_order(lower, lower_tau_ps * 1e-12, lower[0])
         return first_order(swing * (2 * upper * lower - 1), tau_ps * 1e-12, outputs[index][0])
 
-    point, rms = _fit(name, response, outputs, [2.0, 2.0, 30.0, 10.0],
-                      [0.05, 0.05, 0.2, 0.2], [50.0, 50.0, 2000.0, 2000.0], swing)
-    upper_gain, lower_gain, tau_ps, lower_tau_ps = point
-    return upper_gain, lower_gain, tau_ps * 1e-12, lower_tau_ps * 1e-12, rms
+    point, rms = _fit(name, response, outputs, [level, 2.0, 2.0, 30.0, 10.0],
+                      [0.8 * level, 0.05, 0.05, 0.2, 0.2],
+                      [1.5 * level, 50.0, 50.0, 2000.0, 2000.0], level)
+    swing, upper_gain, lower_gain, tau_ps, lower_tau_ps = point
+    return swing, upper_gain, lower_gain, tau_ps * 1e-12, lower_tau_ps * 1e-12, rms
 
 
 def fit_tanh(name, x, y, offset=False):
@@ -285,10 +298,9 @@ def line_spectrum(t, v, period, pulses=SPECTRUM_PULSES):
     if t.size < 2 or t[-1] - t[0] < span:
         raise MeasureError(f"the trace holds {(t[-1] - t[0]) / period:.1f} periods, "
                            f"needs {pulses}")
-    step = np.min(np.diff(t))
-    if step <= 0:
+    if np.any(np.diff(t) <= 0):
         raise MeasureError("time does not rise")
-    points = int(round(span / min(step, period / 2000)))
+    points = pulses * SPECTRUM_POINTS
     grid = t[-1] - span + np.arange(points) * span / points
     samples = np.interp(grid, t, v)
     lines = np.abs(np.fft.rfft(samples - samples.mean()))[::pulses]
@@ -373,10 +385,16 @@ def _net(name):
 
 
 def pulse_figures(path, data, edges):
+    """Mean width and peak of the pulses after the given edges, down to PULSE_MINIMUM.
+
+    A width below WIDTH_MINIMUM of peak is returned as None, because the pulse is then too
+    small for its width to mean what the specification means by it."""
     pulses = [measure_pulse(data["time"], data["vdiff"], edge, minimum=PULSE_MINIMUM)
               for edge in edges]
-    return (float(np.mean([pulse.width_ps for pulse in pulses])),
-            float(np.mean([pulse.peak_mv for pulse in pulses])))
+    peak = float(np.mean([pulse.peak_mv for pulse in pulses]))
+    if min(pulse.peak_mv for pulse in pulses) < WIDTH_MINIMUM * 1e3:
+        return None, peak
+    return float(np.mean([pulse.width_ps for pulse in pulses])), peak
 
 
 def core_cards(data, edges):
@@ -384,21 +402,24 @@ def core_cards(data, edges):
     t = data["time"]
     cards = {}
     fits = {}
+    levels = {}
 
-    def stage(label, source, target, swing=None):
+    def stage(label, source, target):
         columns = [data[_net(source[0])], data[_net(source[1])],
                    data[_net(target[0])], data[_net(target[1])]]
         parts = windows(t, columns, edges)
         inputs = [part[0] - part[1] for part in parts]
         outputs = [part[2] - part[3] for part in parts]
-        if swing is None:
-            swing = float(np.mean([abs(y[-SETTLED:].mean() - y[:SETTLED].mean()) / 2
-                                   for y in outputs]))
+        level = float(np.mean([abs(y[-SETTLED:].mean() - y[:SETTLED].mean()) / 2
+                               for y in outputs]))
         high = float(np.mean([max(part[2][:SETTLED].mean(), part[3][:SETTLED].mean())
                               for part in parts]))
-        gain, tau, rms = fit_stage(label, inputs, outputs, swing)
+        swing, gain, tau, rms = fit_stage(label, inputs, outputs, level)
+        levels[label] = level
+
+        # the settled high output sits half the unreached swing below the module's high level
         cards[label] = ("scl_stage", {"swing_v": swing, "gain": gain, "pole_tau_s": tau,
-                                      "high_v": high})
+                                      "high_v": high + (swing - level) / 2})
         fits[label] = rms
 
     stage("input_direct", LINE[0], ("d", "db"))
@@ -410,22 +431,25 @@ def core_cards(data, edges):
     columns = [data[_net(net)] for net in ("l", "lb", "d", "db", "xdut.yb", "xdut.y")]
     parts = windows(t, columns, edges)
     outputs = [part[4] - part[5] for part in parts]
-    swing = float(np.mean([-y[:SETTLED].mean() for y in outputs]))
-    if swing <= 0:
-        raise MeasureError(f"NAND output idles at +{-swing * 1e3:.1f} mV, expected negative")
+    level = float(np.mean([-y[:SETTLED].mean() for y in outputs]))
+    if level <= 0:
+        raise MeasureError(f"NAND output idles at +{-level * 1e3:.1f} mV, expected negative")
     high = float(np.mean([part[5][:SETTLED].mean() for part in parts]))
-    upper_gain, lower_gain, tau, lower_tau, rms = fit_nand(
+    swing, upper_gain, lower_gain, tau, lower_tau, rms = fit_nand(
         "nand", [part[0] - part[1] for part in parts], [part[2] - part[3] for part in parts],
-        outputs, swing)
+        outputs, level)
     cards["nand_block"] = ("scl_nand", {"swing_v": swing, "upper_gain": upper_gain,
                                         "lower_gain": lower_gain, "pole_tau_s": tau,
-                                        "lower_tau_s": lower_tau, "high_v": high})
+                                        "lower_tau_s": lower_tau,
+                                        "high_v": high + (swing - level) / 2})
     fits["nand_block"] = rms
-    return cards, fits
+    levels["nand_block"] = level
+    return cards, fits, levels
 
 
 def fit_s2d(x, y):
-    """swing tanh((x - threshold) / linear) + pass_gain (x - threshold) on the static transfer.
+    """offset + swing tanh((x - threshold) / linear) + pass_gain (x - threshold) on the static
+    transfer.
 
     The inverter makes the step and the transmission gate passes the trigger straight on."""
     x = np.asarray(x, dtype=float)
@@ -439,10 +463,15 @@ def fit_s2d(x, y):
         swing, pass_gain, threshold, linear, offset = point
         return offset + swing * np.tanh((x - threshold) / linear) + pass_gain * (x - threshold)
 
+    # The cross-coupled pair makes the inverter's step sharper than the sweep can resolve, so
+    # the linear range stops at half the sweep step.
+    finest = np.min(np.diff(x)) / 2
+    if finest <= 0:
+        raise MeasureError("s2d transfer: the sweep does not rise")
     start = [np.ptp(y) / 4, 1.0, x[np.argmin(np.abs(y - np.mean([y.min(), y.max()])))],
-             np.ptp(x) / 50, 0.0]
+             max(np.ptp(x) / 50, 2 * finest), 0.0]
     result = least_squares(lambda point: model(point) - y, start,
-                           bounds=([1e-3, 0.0, x.min(), 1e-4, -1.0],
+                           bounds=([1e-3, 0.0, x.min(), finest, -1.0],
                                    [10.0, 10.0, x.max(), np.ptp(x), 1.0]))
     return result.x, _checked("s2d transfer", _rms(result.fun), np.ptp(y) / 2)
 
@@ -459,7 +488,8 @@ def s2d_card(transfer, data, edges):
                + pass_gain * (part[0] - threshold) for part in parts]
     tau, rms = fit_pole("s2d", targets, [part[1] - part[2] for part in parts])
     return ("s2d", {"swing_v": swing, "pass_gain": pass_gain, "threshold_v": threshold,
-                    "linear_v": linear, "pole_tau_s": tau, "middle_v": middle}), max(rms, static_rms)
+                    "linear_v": linear, "offset_v": offset, "pole_tau_s": tau,
+                    "middle_v": middle}), max(rms, static_rms)
 
 
 def driver_card(transfer, data, edges, pad):
@@ -554,13 +584,32 @@ def parameters(setup, code=runner.MIDDLE_CODE):
                                                "v(xdrv.b2)", "v(xdrv.b2b)", "v(xdrv.dp)",
                                                "v(xdrv.dn)"])
 
-    cards, fits = core_cards(data, edges)
+    cards, fits, levels = core_cards(data, edges)
     cards["s2d_block"], fits["s2d_block"] = s2d_card(s2d_transfer, data, edges)
     cards["driver_block"], driver_fits = driver_card(
         driver_transfer, data, edges, port_load(ROOT / "benches" / "port.inc"))
     fits.update({f"driver_{key}": value for key, value in driver_fits.items()})
-    return {"cards": cards, "fits": fits, "supply": supply, "width_ps": width_ps,
-            "peak_mv": peak_mv}
+    return {"cards": cards, "fits": fits, "levels": levels, "supply": supply,
+            "width_ps": width_ps, "peak_mv": peak_mv}
+
+
+def figures(transistor, modelled, band):
+    """The bench's figures from (width, peak) of the transistors and of the model.
+
+    Width figures are left out where either width is missing, so that their rows read as not
+    measured."""
+    (width, peak), (model_width, model_peak) = transistor, modelled
+    result = [("peak_mv", model_peak),
+              ("peak_error_pct", abs(model_peak - peak) / peak * 100),
+              ("transistor_peak_mv", peak)]
+    if width is not None and model_width is not None:
+        result += [("width_error_pct", abs(model_width - width) / width * 100),
+                   ("width_ps", model_width),
+                   ("transistor_width_ps", width)]
+    bandwidth_hz, lower, upper = band
+    result += [("bw10_ghz", bandwidth_hz / 1e9), ("bw10_low_ghz", lower / 1e9),
+               ("bw10_high_ghz", upper / 1e9)]
+    return result
 
 
 def run(setup):
@@ -568,8 +617,8 @@ def run(setup):
     blocks = block_text(found["cards"], coupling_lines(setup.netlist), found["supply"])
     path = model_trace(setup, blocks, runner.MIDDLE_CODE, "model")
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
-    width, peak = pulse_figures(path, data, _edges(path, data))
-    band, lower, upper = bandwidth(data["time"], data["vdiff"], PERIOD)
+    modelled = pulse_figures(path, data, _edges(path, data))
+    band = bandwidth(data["time"], data["vdiff"], PERIOD)
 
     # blocks and fit errors, for the records that rerun the model
     fits = [f"* {label}: {rms * 1e3:.2f} mV rms" for label, rms in found["fits"].items()]
@@ -577,25 +626,17 @@ def run(setup):
         f"* Model blocks at {os.environ.get('SIGNOFF_CORNER', 'one corner')}, written by the "
         "model bench\n" + blocks + "\n* fit errors\n" + "\n".join(fits) + "\n")
 
-    stages = [found["cards"][f"stage{index}"][1] for index in range(1, 6)]
-    return [
-        ("width_error_pct", abs(width - found["width_ps"]) / found["width_ps"] * 100),
-        ("width_ps", width),
-        ("peak_mv", peak),
-        ("bw10_ghz", band / 1e9),
-        ("bw10_low_ghz", lower / 1e9),
-        ("bw10_high_ghz", upper / 1e9),
-        ("transistor_width_ps", found["width_ps"]),
-        ("transistor_peak_mv", found["peak_mv"]),
-        ("stage_swing_mv", float(np.mean([card["swing_v"] for card in stages])) * 1e3),
-        ("stage_tau_ps", float(np.mean([card["pole_tau_s"] for card in stages])) * 1e12),
+    stages = [f"stage{index}" for index in range(1, 6)]
+    return figures((found["width_ps"], found["peak_mv"]), modelled, band) + [
+        ("stage_swing_mv", float(np.mean([found["levels"][label] for label in stages])) * 1e3),
+        ("stage_tau_ps", float(np.mean([found["cards"][label][1]["pole_tau_s"]
+                                        for label in stages])) * 1e12),
         ("pullup_ohm", found["cards"]["driver_block"][1]["pullup_ohm"]),
     ]
 
 
 # Records from the model, outside CI
 
-TRIMMED = ("stage1", "stage2", "stage3", "stage4", "stage5", "nand_block")
 RATES_MHZ = (1, 2, 5, 10, 20, 50, 100, 200, 300, 400, 499.2)
 CHECKED_RATE_MHZ = 499.2
 
@@ -628,32 +669,6 @@ def read_blocks(path):
     return supply, cards, coupling
 
 
-def trimmed(cards, code, middle=runner.MIDDLE_CODE):
-    """Cards at another trim code, from those fitted at the middle code.
-
-    The tail current is Iu (7 + code) and the loop holds the swing, so each trimmed block's
-    load and pole scale as 1 / I and its gain, the swing over an overdrive that grows as the
-    root of I, as 1 / sqrt(I). The input gate and the driver output pair are not trimmed; the
-    driver pre-stages are, through their own time constants."""
-    ratio = (7 + middle) / (7 + code)
-    result = {}
-    for label, (module, values) in cards.items():
-        values = dict(values)
-        if label in TRIMMED:
-            values["pole_tau_s"] *= ratio
-            if "lower_tau_s" in values:
-                values["lower_tau_s"] *= ratio
-            for key in ("gain", "upper_gain", "lower_gain"):
-                if key in values:
-                    values[key] *= np.sqrt(ratio)
-        elif label == "driver_block":
-            for stage in ("first", "second"):
-                values[f"{stage}_tau_s"] *= ratio
-                values[f"{stage}_gain"] *= np.sqrt(ratio)
-        result[label] = (module, values)
-    return result
-
-
 def record_setup(run_folder, name):
     """A folder beside a model bench run, with the run's header, netlist and .spiceinit."""
     run_folder = Path(run_folder)
@@ -662,13 +677,7 @@ def record_setup(run_folder, name):
     for needed in ("header.spice", "cells.spice"):
         if not (run_folder / needed).exists():
             raise MeasureError(f"{run_folder}: no {needed}; run the model bench there first")
-
-    # signoff keeps the .spiceinit that loads the kit's models in the spice folder of its run
-    inits = [parent / "spice" / ".spiceinit" for parent in run_folder.parents]
-    init = next((path for path in inits if path.exists()), None)
-    if init is None:
-        raise MeasureError(f"{run_folder}: no spice/.spiceinit above it")
-    shutil.copy(init, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(runner.spiceinit_above(run_folder))
 
     class Setup:
         pass
@@ -692,18 +701,28 @@ def trace_pulses(path, period=PERIOD, skip=1):
             float(np.mean([pulse.peak_mv for pulse in pulses])))
 
 
-def record_codes(run_folders):
-    """Model width at every code, at each corner's fitted cards."""
+def code_job(job):
+    """Fit the blocks at one code and corner, then run the model there: (transistors, model)."""
+    run_folder, code = job
+    setup = record_setup(run_folder, f"code{code}")
+    found = parameters(setup, code)
+    blocks = block_text(found["cards"], coupling_lines(setup.netlist), found["supply"])
+    path = model_trace(setup, blocks, code, "model", triggers=4)
+    data = waves.read(path, ["v(trigsrc)", "vdiff"])
+    return found["width_ps"], pulse_figures(path, data, _edges(path, data))[0]
+
+
+def record_codes(run_folders, jobs=1):
+    """Transistor and model widths at every code and corner, the model fitted at each code.
+
+    Each code gets its own fit, because the poles and gains do not follow the trim law closely
+    enough to carry the middle code's cards to the ends of the range."""
+    work = [(run_folder, code) for run_folder in run_folders for code in range(8)]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(code_job, work))
     table = {}
-    for run_folder in run_folders:
-        supply, cards, coupling = read_blocks(Path(run_folder) / BLOCKS)
-        setup = record_setup(run_folder, "codes")
-        widths = {}
-        for code in range(8):
-            path = model_trace(setup, block_text(trimmed(cards, code), coupling, supply), code,
-                               f"code{code}", triggers=3)
-            widths[code] = trace_pulses(path)[0]
-        table[Path(run_folder).name] = widths
+    for (run_folder, code), widths in zip(work, results):
+        table.setdefault(Path(run_folder).name, {})[code] = widths
     return table
 
 
@@ -722,21 +741,6 @@ def record_rates(run_folder, rates=RATES_MHZ):
     return table
 
 
-def trim_widths(trim_root, corners):
-    """Transistor widths at the codes that the trim search measured, a folder a corner."""
-    from .benches import width
-
-    measured = {}
-    for corner in corners:
-        files = sorted((Path(trim_root) / corner).glob("width_code*.dat"))
-        if not files:
-            raise MeasureError(f"{Path(trim_root) / corner}: no width_code*.dat; run the trim "
-                               "bench there first")
-        measured[corner] = {int(path.stem.removeprefix("width_code")): dict(width(path))["width_ps"]
-                            for path in files}
-    return measured
-
-
 def check_rate(run_folder, rate=CHECKED_RATE_MHZ, triggers=24):
     """Transistor width at one rate, on the run's extracted netlist, at the middle code."""
     setup = record_setup(run_folder, "rates")
@@ -753,7 +757,7 @@ def _table(rows, header):
     return "\n".join(lines)
 
 
-USAGE = ("usage: python3 -m falspur.model compile FOLDER | codes OUT.png TRIM RUN... | "
+USAGE = ("usage: python3 -m falspur.model compile FOLDER | codes OUT.png RUN... | "
          "rates OUT.png RUN | spectrum OUT.png RUN")
 
 
@@ -765,16 +769,14 @@ def main(argv=None):
         if len(args) == 2 and args[0] == "compile":
             for path in compile_modules(args[1]):
                 print(path)
-        elif len(args) >= 4 and args[0] == "codes":
-            table = record_codes(args[3:])
-            measured = trim_widths(args[2], table)
+        elif len(args) >= 3 and args[0] == "codes":
+            table = record_codes(args[2:], int(os.environ.get("FALSPUR_JOBS", "1")))
             corners = list(table)
-            rows = [[str(code)] + [f"{table[corner][code]:.1f}"
-                                   + (f" ({measured[corner][code]:.1f})"
-                                      if code in measured[corner] else "")
+            rows = [[str(code)] + [f"{table[corner][code][0]:.1f}, {table[corner][code][1]:.1f}"
                                    for corner in corners] for code in range(8)]
-            print(_table(rows, ["code"] + [f"{corner} (ps)" for corner in corners]))
-            plot.plot_codes(table, measured, args[1])
+            print(_table(rows, ["code"] + [f"{corner}: transistors, model (ps)"
+                                           for corner in corners]))
+            plot.plot_codes(table, args[1])
         elif len(args) == 3 and args[0] == "rates":
             table = record_rates(args[2])
             reference = Path(args[2]) / "reference_reference.dat"

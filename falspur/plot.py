@@ -58,18 +58,18 @@ def plot_startup(source, target):
     plt.close(figure)
 
 
-def plot_codes(table, measured, target):
-    """Model width against trim code, one line a corner, with the transistor widths as squares."""
+def plot_codes(table, target):
+    """Width against trim code, one colour a corner: lines the model, squares the transistors."""
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for corner, widths in table.items():
         codes = sorted(widths)
-        line, = axis.plot(codes, [widths[code] for code in codes], marker="o", markersize=3,
+        line, = axis.plot(codes, [widths[code][1] for code in codes], marker="o", markersize=3,
                           label=corner)
-        points = sorted(measured.get(corner, {}))
-        axis.plot(points, [measured[corner][code] for code in points], marker="s",
-                  linestyle="none", markersize=5, markerfacecolor="none", color=line.get_color())
+        axis.plot(codes, [widths[code][0] for code in codes], marker="s", linestyle="none",
+                  markersize=5, markerfacecolor="none", color=line.get_color())
     axis.axhspan(220, 280, color="tab:green", alpha=0.08)
     axis.axhline(250, color="tab:gray", linewidth=0.8)
+    axis.set_title("lines: model, squares: extracted transistors", fontsize=9)
     axis.set_xlabel("trim code")
     axis.set_ylabel("width (ps)")
     axis.grid(alpha=0.3)

@@ -64,6 +64,21 @@ def simulate(setup, body, output, code, tag, header=None, netlist=None, extra=""
     return kept
 
 
+def spiceinit_above(run_folder):
+    """The .spiceinit of the sign-off run that left run_folder, which loads the kit's models.
+
+    signoff keeps it in the spice folder of its output, a few levels above each run."""
+    run_folder = Path(run_folder).resolve()
+    path = next((parent / "spice" / ".spiceinit" for parent in run_folder.parents
+                 if (parent / "spice" / ".spiceinit").exists()), None)
+    if path is None:
+        raise MeasureError(f"{run_folder}: no spice/.spiceinit above it")
+    text = path.read_text()
+    if "num_threads=1" not in text.replace(" ", ""):
+        raise MeasureError(f"{path}: does not set num_threads=1")
+    return text
+
+
 def width_at(setup, code, tag=None, header=None, netlist=None):
     path = simulate(setup, "benches/pulses.sp", "width.dat", code, tag or f"code{code}", header,
                     netlist)

@@ -182,7 +182,7 @@ def test_sweep_reads_each_header(monkeypatch, tmp_path):
 def test_sweep_without_spiceinit_fails(tmp_path):
     tt = signoff_folder(tmp_path)
     (tmp_path / "spice" / ".spiceinit").unlink()
-    with pytest.raises(MeasureError, match=".spiceinit: no such file"):
+    with pytest.raises(MeasureError, match="no spice/.spiceinit above it"):
         curves.temperature_sweep(tt, tmp_path / "work", temperatures=(10,))
 
 

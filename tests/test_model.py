@@ -1,5 +1,7 @@
 """Fits and spectrum of the model bench, on signals with known answers."""
 
+import re
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -48,7 +50,9 @@ def test_zero_crossings_are_interpolated_in_both_directions():
 def test_fit_stage_recovers_gain_and_pole(gain, tau):
     inputs = ramp_windows()
     outputs = stage_outputs(inputs, 0.3, gain, tau)
-    found_gain, found_tau, rms = model.fit_stage("stage", inputs, outputs, 0.3)
+    level = np.mean([y[-50:].mean() for y in outputs])
+    swing, found_gain, found_tau, rms = model.fit_stage("stage", inputs, outputs, level)
+    assert swing == pytest.approx(0.3, rel=0.01)
     assert found_gain == pytest.approx(gain, rel=0.02)
     assert found_tau == pytest.approx(tau, rel=0.02)
     assert rms < 1e-4
@@ -274,24 +278,6 @@ CARDS = {
 }
 
 
-def test_trimmed_keeps_the_middle_code():
-    assert model.trimmed(CARDS, 4) == CARDS
-
-
-@pytest.mark.parametrize("code", [0, 7])
-def test_trimmed_scales_the_trimmed_blocks_only(code):
-    ratio = 11 / (7 + code)
-    cards = model.trimmed(CARDS, code)
-    assert cards["stage1"][1]["pole_tau_s"] == pytest.approx(70e-12 * ratio)
-    assert cards["stage1"][1]["gain"] == pytest.approx(2.4 * np.sqrt(ratio))
-    assert cards["stage1"][1]["swing_v"] == 0.3
-    assert cards["nand_block"][1]["lower_tau_s"] == pytest.approx(70e-12 * ratio)
-    assert cards["driver_block"][1]["second_tau_s"] == pytest.approx(94e-12 * ratio)
-    assert cards["driver_block"][1]["drain_cap_f"] == 190e-15
-    assert cards["input_line"] == CARDS["input_line"]
-    assert CARDS["stage1"][1]["pole_tau_s"] == 70e-12
-
-
 def test_read_blocks_round_trip(tmp_path):
     coupling = ["xcp1 PADP DP cap_cmim w=66.6u l=66.6u", "xcn1 PADN DN cap_cmim w=66.6u l=66.6u"]
     path = tmp_path / "model_blocks.spice"
@@ -321,22 +307,203 @@ def test_read_blocks_fails_on_a_missing_file(tmp_path):
         model.read_blocks(tmp_path / "model_blocks.spice")
 
 
-def test_trim_widths_reads_each_code(tmp_path):
-    from conftest import train_columns, write_dat
+# whole fits on traces written from the model's own equations
 
-    folder = tmp_path / "tt"
-    folder.mkdir()
-    for code, width_ps in ((3, 255.0), (4, 240.0)):
-        columns = train_columns(periods=2, widths_ps=[width_ps, width_ps])
-        write_dat(folder / f"width_code{code}.dat",
-                  {"time": columns["time"], "v(trigsrc)": columns["v(trigsrc)"],
-                   "vdiff": columns["vdiff"]})
-    measured = model.trim_widths(tmp_path, ["tt"])
-    assert measured["tt"][3] == pytest.approx(255.0, abs=2.0)
-    assert measured["tt"][4] == pytest.approx(240.0, abs=2.0)
+def settled_first_order(target, tau):
+    return model.first_order(target, tau, target[0])
 
 
-def test_trim_widths_fail_without_files(tmp_path):
-    (tmp_path / "tt").mkdir()
+def pair(difference, high, swing):
+    low = high - swing
+    return low + (swing + difference) / 2, low + (swing - difference) / 2
+
+
+def synthetic_core():
+    """Core nets of a 4 ns train from known cards, on a 1 ps grid."""
+    t = np.arange(0, 13e-9, STEP)
+    trigger = np.zeros_like(t)
+    for edge in (1e-9, 5e-9, 9e-9):
+        trigger += 1.2 * (np.clip((t - edge) / 100e-12 + 0.5, 0, 1)
+                          - np.clip((t - edge - 2e-9) / 100e-12 + 0.5, 0, 1))
+    data = {"time": t, "v(trigsrc)": trigger}
+    a = settled_first_order(1.2 * np.tanh((trigger - 0.6) / 0.05), 30e-12)
+    data["v(xdut.a)"], data["v(xdut.ab)"] = pair(a, 1.2, 1.2)
+
+    def stage(x, swing, gain, tau):
+        return settled_first_order(swing * np.tanh(gain * x / swing), tau)
+
+    d = stage(a, 0.31, 0.6, 60e-12)
+    data["v(xdut.xcore.d)"], data["v(xdut.xcore.db)"] = pair(d, 0.96, 0.31)
+    x = stage(a, 0.32, 0.6, 54e-12)
+    data["v(xdut.xcore.e)"], data["v(xdut.xcore.eb)"] = pair(x, 1.19, 0.32)
+    for name in ("n1", "n2", "n3", "n4"):
+        x = stage(x, 0.3, 2.4, 70e-12)
+        data[f"v(xdut.xcore.{name}p)"], data[f"v(xdut.xcore.{name}n)"] = pair(x, 1.19, 0.3)
+    x = stage(x, 0.29, 1.8, 110e-12)
+    data["v(xdut.xcore.lb)"], data["v(xdut.xcore.l)"] = pair(x, 1.19, 0.29)
+
+    upper = (1 + np.tanh(3.6 * -x / 0.26)) / 2
+    lower = settled_first_order((1 + np.tanh(1.7 * d / 0.26)) / 2, 70e-12)
+    y = settled_first_order(0.26 * (2 * upper * lower - 1), 90e-12)
+    data["v(xdut.yb)"], data["v(xdut.y)"] = pair(y, 1.19, 0.26)
+    return data
+
+
+@pytest.fixture(scope="module")
+def core_fit():
+    data = synthetic_core()
+    edges = model._edges("synthetic", data)
+    return model.core_cards(data, edges)
+
+
+def test_core_cards_recover_the_line(core_fit):
+    cards, fits, levels = core_fit
+    for label in ("stage2", "stage3", "stage4"):
+        values = cards[label][1]
+        assert values["swing_v"] == pytest.approx(0.3, rel=0.01)
+        assert values["gain"] == pytest.approx(2.4, rel=0.03)
+        assert values["pole_tau_s"] == pytest.approx(70e-12, rel=0.03)
+        assert values["high_v"] == pytest.approx(1.19, abs=2e-3)
+    assert cards["stage5"][1]["pole_tau_s"] == pytest.approx(110e-12, rel=0.03)
+    assert cards["input_line"][1]["pole_tau_s"] == pytest.approx(54e-12, rel=0.05)
+    assert max(fits.values()) < 3e-3
+    assert levels["stage3"] == pytest.approx(0.3 * np.tanh(2.4 * levels["stage2"] / 0.3), rel=1e-3)
+
+
+def test_core_cards_recover_the_nand(core_fit):
+    values = core_fit[0]["nand_block"][1]
+    assert values["swing_v"] == pytest.approx(0.26, rel=0.01)
+    assert values["pole_tau_s"] == pytest.approx(90e-12, rel=0.1)
+    assert values["lower_tau_s"] == pytest.approx(70e-12, rel=0.15)
+    assert core_fit[1]["nand_block"] < 3e-3
+
+
+def synthetic_driver(tail, pullup, drain_cap, pad=(50.0, 200e-15)):
+    """Driver sweep and whole-run nets from known cards."""
+    first, second, linear = (0.31, 1.56), (0.32, 1.54), 0.27
+    swing = tail * pullup
+
+    def static(x, card):
+        return card[0] * np.tanh(card[1] * x / card[0])
+
+    xd = np.linspace(-0.5, 0.5, 1001)
+    b1, b2 = static(xd, first), static(static(xd, first), second)
+    dp, dn = pair(-swing * np.tanh(b2 / linear), 1.19, 2 * swing)
+    transfer = {"v(xd)": xd, "v(xdrv.b1)": b1 / 2, "v(xdrv.b1b)": -b1 / 2,
+                "v(xdrv.b2)": b2 / 2, "v(xdrv.b2b)": -b2 / 2, "v(xdrv.dp)": dp,
+                "v(xdrv.dn)": dn}
+
+    t = np.arange(0, 13e-9, STEP)
+    trigger = np.zeros_like(t)
+    y = np.full_like(t, 0.26)
+    for edge in (1e-9, 5e-9, 9e-9):
+        trigger += 1.2 * (np.clip((t - edge) / 100e-12 + 0.5, 0, 1)
+                          - np.clip((t - edge - 2e-9) / 100e-12 + 0.5, 0, 1))
+        y -= 0.45 * np.exp(-0.5 * ((t - edge - 0.4e-9) / 100e-12) ** 2)
+    middle = model.first_order(static(y, first), 45e-12, static(y[:1], first)[0])
+    steer = np.tanh(model.first_order(static(middle, second), 95e-12,
+                                      static(middle[:1], second)[0]) / linear)
+    b2_run = model.first_order(static(middle, second), 95e-12, static(middle[:1], second)[0])
+
+    # drain difference into the coupling capacitor and the pad's resistor and capacitor
+    resistance, capacitance = pad
+    coupling = 20e-12
+    share = coupling / (coupling + capacitance)
+    pads = np.zeros_like(t)
+    drains = np.empty_like(t)
+    drains[0] = -swing * steer[0]
+    for index in range(t.size - 1):
+        vd, vp = drains[index], pads[index]
+        for _ in range(20):
+            i_resistor = vp / resistance
+            vd_slope = ((-(vd + swing * steer[index]) / pullup - i_resistor * share)
+                        / (drain_cap + capacitance * share))
+            vp_slope = share * vd_slope - i_resistor / (coupling + capacitance)
+            vd += vd_slope * STEP / 20
+            vp += vp_slope * STEP / 20
+        drains[index + 1], pads[index + 1] = vd, vp
+    data = {"time": t, "v(trigsrc)": trigger, "v(xdut.y)": 1.06 + y / 2,
+            "v(xdut.yb)": 1.06 - y / 2, "v(xdut.xdrv.b2)": 0.9 + b2_run / 2,
+            "v(xdut.xdrv.b2b)": 0.9 - b2_run / 2, "v(xdut.xdrv.dp)": 1.0 + drains / 2,
+            "v(xdut.xdrv.dn)": 1.0 - drains / 2, "v(padp)": pads / 2, "v(padn)": -pads / 2}
+    return transfer, data
+
+
+@pytest.mark.parametrize("tail, pullup", [(6e-3, 48.0), (12e-3, 24.0)])
+def test_driver_card_recovers_tail_and_pullup(tail, pullup):
+    transfer, data = synthetic_driver(tail, pullup, 190e-15)
+    edges = model._edges("synthetic", data)
+    (_, values), _ = model.driver_card(transfer, data, edges, (50.0, 200e-15))
+    assert values["pullup_ohm"] == pytest.approx(pullup, rel=0.03)
+    assert values["tail_a"] == pytest.approx(tail, rel=0.03)
+    assert values["drain_cap_f"] == pytest.approx(190e-15, rel=0.1)
+    assert values["first_gain"] == pytest.approx(1.56, rel=0.01)
+    assert values["second_tau_s"] + values["first_tau_s"] == pytest.approx(140e-12, rel=0.05)
+
+
+# figures
+
+@pytest.mark.parametrize("transistor, modelled, error", [
+    ((240.0, 220.0), (228.0, 209.0), 5.0),
+    ((228.0, 209.0), (240.0, 220.0), 100 * 12 / 228),
+])
+def test_figures_take_the_error_against_the_transistors_in_both_orders(transistor, modelled,
+                                                                       error):
+    found = dict(model.figures(transistor, modelled, (2.3e9, 0.05e9, 2.35e9)))
+    assert found["width_error_pct"] == pytest.approx(error)
+    assert found["width_ps"] == modelled[0]
+    assert found["transistor_width_ps"] == transistor[0]
+    assert found["peak_mv"] == modelled[1]
+    assert found["peak_error_pct"] == pytest.approx(abs(modelled[1] - transistor[1])
+                                                    / transistor[1] * 100)
+    assert found["bw10_ghz"] == pytest.approx(2.3)
+
+
+def test_figures_leave_out_the_width_of_a_small_pulse():
+    found = dict(model.figures((None, 50.6), (None, 50.1), (2.4e9, 0.05e9, 2.45e9)))
+    assert "width_error_pct" not in found and "width_ps" not in found
+    assert found["peak_mv"] == pytest.approx(50.1)
+
+
+def test_pulse_figures_give_no_width_below_75_mv():
+    from conftest import train_columns
+
+    columns = train_columns(periods=3)
+    data = {"time": columns["time"], "vdiff": columns["vdiff"] * 0.25 + 0.00075}
+    edges = model.rising_edges(columns["time"], columns["v(trigsrc)"], 0.6)[1:]
+    width, peak = model.pulse_figures("synthetic", data, edges)
+    assert width is None
+    assert peak == pytest.approx(50.0, abs=1.0)
+
+
+def test_spectrum_grid_does_not_follow_a_tiny_step():
+    t, v, _ = gaussian_train(250e-12)
+    t = np.insert(t, 1000, t[999] + 1e-14)
+    v = np.insert(v, 1000, v[999])
+    frequency, level = model.line_spectrum(t, v, 20e-9)
+    assert frequency.size == 64 * model.SPECTRUM_POINTS // 64 // 2 + 1
+
+
+def test_edges_leave_out_the_first_trigger():
+    data = synthetic_core()
+    assert model._edges("synthetic", data) == pytest.approx([5e-9, 9e-9], abs=1e-12)
+
+
+def test_edges_need_two_triggers():
+    data = synthetic_core()
+    data["v(trigsrc)"] = np.where(data["time"] < 3e-9, data["v(trigsrc)"], 0.0)
     with pytest.raises(MeasureError):
-        model.trim_widths(tmp_path, ["tt"])
+        model._edges("synthetic", data)
+
+
+@pytest.mark.parametrize("path", sorted((model.ROOT / "model").glob("*.va")))
+def test_modules_are_continuous_in_time(path):
+    # OpenVAF compiles these event functions but gets them wrong
+    text = path.read_text()
+    for word in ("cross", "timer", "transition", "idtmod", "absdelay", "@"):
+        assert not re.search(rf"(?<![a-z_]){re.escape(word)}\s*\(" if word != "@" else "@", text)
+
+
+def test_every_module_is_compiled_by_the_bench():
+    assert sorted(path.stem for path in (model.ROOT / "model").glob("*.va")) == \
+        sorted(model.MODULES)

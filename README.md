@@ -45,12 +45,14 @@ schematic leaves, because they probe devices by name. The worst corner is given 
 | function_typical | 16 pulses at tt | 16 | tt | met |
 | function | 16 pulses | 16 | every corner | met |
 | startup | at most 1000 ns | 86.5 ns | tt | met |
-| model_agreement | at most 10% | not measured | | model not built, pending |
+| model_agreement | at most 10% | 1.74% | ss_hot | met, model against the extracted core |
 | width_untrimmed (stretch) | 200 to 300 ps | 217.1 to 263.3 ps | ff_cold, ss_hot | met |
-| bandwidth (stretch) | at least 2.5 GHz | not measured | | model not built |
+| bandwidth (stretch) | at least 2.5 GHz | 2.15 GHz | ss_hot | unmet at three corners (2.15 to 2.53 GHz, from the model), pending |
 | delay_floor (project) | at most 1 ps | 0.031 ps | ss_hot | met |
 | level_offset (project) | at most 10 mV | 2.15 mV | ff_cold | met |
 | headroom (project, schematic) | at least 0 mV | 29.8 mV | ss_hot | met |
+| model_peak (project) | at least 150 mV | 184.5 mV | ff_cold | met, the model's peak at the middle code |
+| model_peak_agreement (project) | at most 10% | 0.94% | tt | met |
 
 The trim search selects code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The core's own
 configuration (`signoff run signoff/core.toml`) ends `SIGNOFF PASS` in the same run: zero DRC

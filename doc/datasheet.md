@@ -5,6 +5,17 @@ edge at TRIG produces one positive differential pulse of about 250 ps at PADP an
 falling edge produces none. The supply current is nearly the same whether or not the generator
 pulses, so it can share a die with digital circuits.
 
+```
+               VDD (internal, after 1 nH and 0.5 ohm)             cap_cmim decap VDD-VSS
+TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)-------------------+ lower pair
+                       |                                            |
+                       +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
+                                                                                             375 uA, 900 uA buffers, 6 mA pair,
+                                                                                             rsil pull-ups, cap_cmim coupling
+IBIAS 20 uA --[replica_bias]--VN (tails), VNF (input gate), VP (loads), IDRV (driver)
+TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
+```
+
 ## Operation
 
 TRIG is split into a complementary pair (A, AB) by a CMOS inverter and an always-on transmission
@@ -34,6 +45,27 @@ trimmed.
 | TRIM2, TRIM1, TRIM0 | in | CMOS, static | tail code, TRIM2 is the MSB |
 | PADP, PADN | out | AC coupled | 100 ohm differential antenna port, 200 fF a pad |
 
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply at VDD | 1.08 to 1.32 V, fed through 1 nH and 0.5 ohm in every testbench |
+| temperature | -40 to 85 C |
+| trigger | CMOS, 100 ps edges, 50 ohm source, 50 MHz in the sign-off benches |
+| trigger rate | up to 499.2 MHz (model record, see Width against trigger rate) |
+| bias | 20 uA into IBIAS |
+| load | 50 ohm and 200 fF from each pad to VSS |
+| corners | tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, passives wcs), ff_cold (ff, 1.32 V, -40 C, passives bcs), ss_cold (ss, 1.08 V, -40 C, passives wcs) |
+
+## Results
+
+The sign-off runs simulate the extracted core with the s2d and the driver on schematic
+transistors, so each such figure is marked "extracted core". Figures marked "schematic" come from
+the schematic leaves, and "model" figures from the Verilog-A model with its parameters fitted at
+the same corner. The README gives the same table with the worst corner of each row.
+
+RESULTS
+
 ## Trim procedure
 
 The width falls as the code rises. For each part:
@@ -45,28 +77,88 @@ The width falls as the code rises. For each part:
    code 0 as well.
 
 The trim bench runs exactly this search with two triggers a code, measuring the second pulse.
-On the extracted core the search ends at code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold
-(CI run of commit c71abe2, `trim` bench). The middle code gives 240.3, 263.3, 217.1 and 251.1 ps
-there.
+The extracted core's width at every code and corner (transistor runs of `make model-records`,
+model notes) gives the step and the code that each corner selects:
 
-## Results
+| code | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss_cold (ps) |
+|---|---|---|---|---|
+| 0 | 319.3 | 359.8 | 284.6 | 362.9 |
+| 1 | 293.8 | 327.6 | 263.3 | 324.0 |
+| 2 | 272.9 | 302.1 | **245.5** | 294.3 |
+| 3 | **255.4** | 281.1 | 230.3 | 270.6 |
+| 4 | 240.3 | 263.3 | 217.1 | **251.1** |
+| 5 | 227.1 | **248.0** | 205.5 | 234.6 |
+| 6 | 215.5 | 234.5 | 195.2 | 220.4 |
+| 7 | 205.2 | 222.7 | 186.0 | 207.9 |
 
-Extracted core with the s2d and the driver on schematic transistors, from the CI run of commit
-c71abe2. The README gives the table of every row with its worst corner.
+The selected code is in bold. Taking each step as the width change over the narrower width, it
+is 8 to 12% between codes 0 and 1 and 5 to 6% between codes 6 and 7. On either side of the
+selected code it is 6.3 and 6.9% at tt, 5.8 and 6.2% at ss_hot, 6.6 and 7.7% at ff_cold, and 7.0
+and 7.8% at ss_cold, so the best code lies within half a step, 3 to 4%, of 250 ps. Every corner
+keeps at least one code of room on both sides of its selection.
 
-| figure | tt | worst corner | requirement |
-|---|---|---|---|
-| width after trim | 255.4 ps (code 3) | 245.5 ps (ff_cold, code 2) | 250 +- 30 ps |
-| peak amplitude | 221.4 mV | 185.9 mV (ff_cold, code 2) | at least 150 mV |
-| power | 12.1 mW | | at most 16 mW at tt |
-| supply disturbance | 1.94 mV | 2.71 mV (ff_cold) | at most 8 mV |
-| ripple delay shift | 1.42 ps | 3.82 ps (ss_cold) | at most 10 ps |
+## Curves
 
-The core is 157.3 x 180.0 um (28,319 um2).
+### Pulse at the four corners
+
+![Trimmed pulse at the four corners](figures/pulse_corners.png)
+
+V(PADP) - V(PADN) after the second trigger edge at the selected code, extracted core
+(`make pulse-corners`).
+
+### Spectrum
+
+![Spectrum of 64 model pulses at tt](figures/spectrum_tt.png)
+
+Line spectrum of 64 model pulses at 50 MHz, tt, middle code, with the -10 dB points marked
+(`make model-records`). The band runs from the first line (the port is AC coupled) to 2.35 GHz.
+A Gaussian pulse of 250 ps at half peak is 10 dB down at 2.27 GHz, so the 2.5 GHz stretch figure
+asks for edges sharper than a Gaussian's at this width.
+
+### Width against trim code
+
+![Width against trim code](figures/width_code.png)
+
+Model width (lines) and extracted transistor width (squares) at every code, the model fitted at
+each code and corner (`make model-records`). The shaded band is 250 +- 30 ps. The two agree within
+2.2% everywhere.
+
+### Untrimmed width against temperature
+
+![Width at code 4 against temperature](figures/width_temperature.png)
+
+Middle code, tt, 1.2 V, extracted core (`make width-temperature`): 233.6 ps at -40 C to 253.8 ps
+at 85 C.
+
+### Width against trigger rate
+
+![Width against trigger rate](figures/width_rate.png)
+
+Model width at tt and the middle code from 1 MHz to 499.2 MHz, with the extracted transistors
+at 50 MHz and 499.2 MHz as squares (`make model-records`). The model stays within 5 ps of its
+50 MHz width. The transistors widen by 19 ps at 499.2 MHz (259.5 ps against 244.2 ps from the
+model), because at the highest rate the pulse starts earlier than the model predicts, so the trim
+should be set at the rate of use.
+
+## Layout
+
+![Core layout](figures/core_layout.png)
+
+The drawn core (input gate, delay line, replicas, NAND and replica bias) is 157.3 x 180.0 um
+(28,319 um2), from `layout/core.py` (`make layout-figure`). The s2d, the driver and the supply
+decap are not drawn.
 
 ## Limits of this release
 
-The core is drawn and every binding row that the specification holds on extracted transistors is
-judged on the extracted core, with the s2d and the driver on schematic transistors. The Verilog-A
-model is not built yet, so the model_agreement and bandwidth rows are not measured. The pending
-list names what is open.
+- The s2d, the driver and the supply decap are schematic with estimated wire loads, so the
+  sign-off table labels every row "met on the schematic" although the core in it is extracted.
+- The NAND output edge into the first driver buffer is about 220 ps (10-90% equivalent), not the
+  100 ps the design review asked. Width and peak are met at every corner.
+- The -10 dB bandwidth (stretch) is 2.15 to 2.52 GHz from the model, met at ff_cold only.
+- The model agrees with the transistors within 1.8% in width and 1% in peak at 50 MHz, the
+  middle code and every corner, and within 2.2% at every code. At 499.2 MHz it reads narrow
+  (see Width against trigger rate).
+- The jitter figure is an estimate from `.noise` at the balanced point, not a simulated jitter
+  (jitter notes).
+- The width sigma under mismatch is 4.89 ps over 100 seeds on the extracted core (mismatch
+  notes). The 20-seed row is met with 12.3 ps against 15 ps.

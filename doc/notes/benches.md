@@ -25,6 +25,14 @@ time and 137 CPU minutes on 8 cores. Its longest single run is the ripple deck a
 9 minutes for 18 periods), which sets the wall time once the other runs are done. CI takes the
 time given in the README.
 
+### Model bench
+
+Measured before the bench went into CI: `signoff sim signoff/falspur.toml model --corner tt`
+took 2 min 45 s of wall time and 2.6 CPU minutes (the four-trigger transistor run is 106 s of
+it, the model's 65 triggers 9 s). The four corners with `-j 4` took 2 min 55 s of wall time and
+9.6 CPU minutes. The planted pull-up fault reruns only this bench, 2 min 21 s at tt in a scratch
+copy, so the bench and its fault add about 20 CPU minutes to CI.
+
 ### First circuit, schematic
 
 CPU time of one run of each bench at ss_cold, taken with the shell's `time` around

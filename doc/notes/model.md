@@ -35,10 +35,15 @@ The `model` command bench measures every parameter at the corner it runs at, and
    by a DC sweep of V(Y, YB), with VP, VN, IDRV, VDD and the input common mode held at the levels
    of the transistor run just before its last trigger edge.
 4. Fits, on a 1 ps grid over 1.5 ns around trigger edges 2 to 4:
-   - stages and input gate pairs: swing from the settled levels, gain and pole by least squares
-     of the waveform, driven by the block's own measured input;
-   - NAND: swing from the idle level, both gains, the pole and the lower-pair pole;
-   - s2d: the pole, with the static transfer from its bench;
+   - stages and input gate pairs: swing, gain and pole by least squares of the waveform, driven
+     by the block's own measured input. A finite gain leaves the settled output a little below
+     the tanh's swing, so the swing is fitted from 0.8 to 1.5 times the settled level, and the
+     fit starts from three gains and keeps the best. The input gate's gain is not identified:
+     its rail-to-rail input saturates the tanh at almost any gain;
+   - NAND: swing (near the idle level), both gains, the pole and the lower-pair pole;
+   - s2d: the pole, with the static transfer from its bench. The cross-coupled pair makes the
+     inverter's step sharper than the 2 mV sweep resolves, so the linear range stops at half
+     the sweep step and the pole carries the edge;
    - driver pre-stages: both poles together, on B2, because B2 alone steers the output pair and a
      partly switched pulse goes through both;
    - driver drains: capacitance and pull-up by a linear fit of the balance of V(DP) - V(DN),
@@ -50,7 +55,13 @@ The `model` command bench measures every parameter at the corner it runs at, and
    the run, and so does a block whose output does not move or never crosses zero.
 5. The model runs 65 triggers at 50 MHz (`MODEL_STEP` 5 ps; 2 ps steps changed the width by
    0.05 ps at tt). Its width and peak are the means over triggers 2 to 65, and the spectrum is
-   taken over the last 64 periods.
+   taken over the last 64 periods, resampled on 20,000 points a period. Peaks are measured on
+   pulses down to 20 mV, so that a weak driver still reads as a figure, and widths only on
+   pulses of 75 mV and more.
+6. The bench prints the model's width and peak, their errors against the transistors
+   (`width_error_pct` for the specification's row, `peak_error_pct` for the project row
+   `model_peak_agreement`, at most 10%), the -10 dB band, the mean settled swing and pole of
+   the five stages and the fitted pull-up.
 
 The cards of each run, with the rms error of every fit, are written to `model_blocks.spice` in
 the run's folder. One run of the bench takes about 2 min 40 s of wall time at tt (the transistor
@@ -59,58 +70,87 @@ run is 106 s of it, the model 9 s and the fits a few seconds).
 ## Results
 
 `make model-records` (the model bench at the four corners in one `signoff sim`, then the
-records below), on the working tree after commit e6b3148 with the model added.
+records below, which took 19 min of wall time and 78 CPU minutes with six jobs), on commit
+2edea74 with the fit changes of the model review (design review, M rows) in the working tree.
 
-| corner | transistor width (ps) | model width (ps) | error | transistor peak (mV) | model peak (mV) | -10 dB band (GHz) |
-|---|---|---|---|---|---|---|
-| tt | 240.28 | 236.63 | 1.52% | 220.0 | 221.1 | 0.05 to 2.37 |
-| ss_hot | 263.29 | 258.92 | 1.66% | 247.3 | 248.4 | 0.05 to 2.20 |
-| ff_cold | 217.08 | 218.03 | 0.44% | 183.2 | 186.3 | 0.05 to 2.57 |
-| ss_cold | 251.07 | 251.76 | 0.27% | 218.2 | 217.3 | 0.05 to 2.42 |
+| corner | transistor width (ps) | model width (ps) | error | transistor peak (mV) | model peak (mV) | error | -10 dB band (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 240.28 | 239.25 | 0.43% | 220.03 | 222.09 | 0.94% | 0.05 to 2.35 |
+| ss_hot | 263.29 | 258.71 | 1.74% | 247.32 | 247.59 | 0.11% | 0.05 to 2.20 |
+| ff_cold | 217.08 | 216.60 | 0.22% | 183.16 | 184.46 | 0.71% | 0.05 to 2.58 |
+| ss_cold | 251.07 | 251.41 | 0.14% | 218.24 | 216.96 | 0.58% | 0.05 to 2.42 |
 
 The fitted pull-up moves with the rsil corner and temperature as expected: 46.3 ohm at tt, 61.2 at
-ss_hot (wcs, 85 C), 32.5 at ff_cold (bcs, -40 C) and 43.2 at ss_cold.
+ss_hot (wcs, 85 C), 32.5 at ff_cold (bcs, -40 C) and 43.2 at ss_cold. A review run of an earlier
+version of the fits at two crossings of the specification's ranges gave width errors of 0.59% at
+ss, -40 C, 1.08 V with the passives at bcs and 2.11% at ff, 85 C, 1.08 V with the passives at bcs.
 
 ### Bandwidth
 
-The stretch row asks for 2.5 GHz at -10 dB and the model gives 2.15 to 2.52 GHz, met at ff_cold
+The stretch row asks for 2.5 GHz at -10 dB and the model gives 2.15 to 2.53 GHz, met at ff_cold
 only. The port pulse is close to a Gaussian, and a Gaussian pulse of 250 ps at half peak is 10 dB
 down at 2.27 GHz (its spectrum falls as exp(-2 pi^2 sigma^2 f^2), with sigma = 106 ps), so at the
 specified width the stretch figure needs edges sharper than a Gaussian's. The widest corner
 (ss_hot, 259 ps at the middle code) gives the lowest figure. The band's lower edge is the first
-line of the 50 MHz train, because the port is AC coupled and the DC line is left out.
+line of the 50 MHz train, because the port is AC coupled and the DC line is left out. That line
+is about 5 dB down at tt, so the true -10 dB point lies below 50 MHz and the figure understates
+the band by up to 0.05 GHz; a 50 MHz train cannot resolve it.
 
 ![Spectrum at tt](../figures/spectrum_tt.png)
 
 ### Width against trim code
 
-`python3 -m falspur.model codes` reruns the model at every code from each corner's cards. The
-trimmed blocks (stages, NAND, driver pre-stages) have their poles scaled by 11 / (7 + code) and
-their gains by the root of it, because the loop holds the swing while the tail current is
-Iu (7 + code). The input gate, the s2d and the driver output pair keep their cards. The
-transistor widths are those of the trim bench's search in `make pulse-corners` (curves notes).
+`python3 -m falspur.model codes` runs, for every code and corner, the transistor run and short
+benches of the model bench at that code, fits the model there and runs it (32 fits, six at a
+time in `make model-records`). Each code gets its own fit because the poles and gains do not
+follow the trim law closely enough to carry one code's cards to the others (Failures, item 5).
 
 | code | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| 0 | 340.5 | 376.3 | 310.8 | 375.5 |
-| 1 | 304.9 | 336.2 | 279.2 (transistors 263.3) | 333.6 |
-| 2 | 277.2 (272.96) | 304.7 | 254.4 (245.5) | 300.6 |
-| 3 | 254.9 (255.41) | 279.6 | 234.4 | 273.9 |
-| 4 | 236.6 (240.30) | 258.9 (263.32) | 218.0 (217.09) | 251.8 (251.10) |
-| 5 | 221.5 | 241.8 (247.98) | 204.2 | 233.3 (234.62) |
-| 6 | 208.7 | 227.3 (234.58) | 192.5 | 217.6 (220.40) |
-| 7 | 197.7 | 215.1 | 182.4 | 204.0 |
+| 0 | 319.3, 318.5 | 359.8, 359.0 | 284.6, 284.2 | 362.9, 370.8 |
+| 1 | 293.8, 292.5 | 327.6, 324.8 | 263.3, 262.5 | 324.0, 329.6 |
+| 2 | 272.9, 271.6 | 302.1, 298.2 | 245.5, 244.6 | 294.3, 297.4 |
+| 3 | 255.4, 254.1 | 281.1, 276.7 | 230.3, 229.6 | 270.6, 272.0 |
+| 4 | 240.3, 239.2 | 263.3, 258.7 | 217.1, 216.6 | 251.1, 251.4 |
+| 5 | 227.1, 226.4 | 248.0, 243.4 | 205.5, 205.3 | 234.6, 234.3 |
+| 6 | 215.5, 215.1 | 234.5, 230.2 | 195.2, 195.2 | 220.4, 219.7 |
+| 7 | 205.2, 205.0 | 222.7, 218.5 | 186.0, 186.3 | 207.9, 207.1 |
 
-Widths in ps, transistor widths in brackets. The model picks the same code as the transistors at
-every corner (3, 5, 2 and 4). Its error stays within 3.1% except at ff_cold below the middle code,
-where it reads 3.6% and 6.0% wide at codes 2 and 1, because the scaling law takes the whole line as
-trimmed while the input gate, the s2d and the driver output are not.
+Transistor width, then model width, in ps, four triggers at each code with the first left out.
+The model agrees within 2.2% at every code and corner (worst at ss_cold, code 0), and both pick
+the same code at each corner: 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The transistor
+widths at the codes that the trim bench measures are those of the trim bench to 0.1 ps.
 
 ![Width against trim code](../figures/width_code.png)
 
 ### Width against trigger rate
 
-RATES
+`python3 -m falspur.model rates` reruns the model at tt and the middle code from 1 MHz to
+499.2 MHz, the peak pulse rate of the IEEE 802.15.4 HRP UWB physical layer. Each rate runs enough
+periods (40 ns and three more) for the coupling capacitors to settle, and the last three pulses
+are measured from a baseline taken 0.3 ns before their trigger edge. Two rates are checked on
+the extracted transistors: 50 MHz is the bench's own transistor run, and 499.2 MHz is a train of
+24 triggers (`benches/rate.sp`, 2 ps steps), measured in the same way.
+
+| rate (MHz) | model width (ps) | model peak (mV) | transistor width (ps) |
+|---|---|---|---|
+| 1 to 100 | 239.2 to 239.3 | 222.1 to 222.2 | 240.3 at 50 MHz |
+| 200 | 240.0 | 223.2 | |
+| 300 | 241.2 | 225.0 | |
+| 400 | 242.7 | 227.2 | |
+| 499.2 | 244.2 | 229.5 | 259.5 |
+
+The model holds its width within 5 ps up to 499.2 MHz, where the coupling capacitors pull the
+baseline down by 26 mV between pulses. The transistors widen by 19 ps there, so the model reads
+5.9% narrow at 499.2 MHz against 0.4% at 50 MHz. Half-peak crossings of the transistor pulse at
+499.2 MHz come 15.5 ps earlier on the rise and 3.8 ps later on the fall than at 50 MHz, and the
+model's 1.6 ps earlier and 3.3 ps later. The difference is in the start of the pulse, which the
+D edge sets through the NAND's lower pair. The model's blocks settle within a nanosecond and keep
+no memory of the previous trigger, while on the transistors that path still carries the previous
+edge 2 ns later. Which node keeps it was not run down. The 50 MHz row `model_agreement` is not
+affected, and the datasheet gives the trigger rate limit with this figure.
+
+![Width against trigger rate](../figures/width_rate.png)
 
 ## Failures on the way
 
@@ -130,3 +170,15 @@ RATES
    transistor pulse (51 mV) fell below the 75 mV that the pulse measurement asks by default. The
    model bench measures pulses down to 20 mV, so the fault reads as a figure (50.6 mV) and fails
    the row `model_peak`.
+5. The width against trim code first carried the middle code's cards to every code, with poles
+   scaled by 11 / (7 + code) and gains by the root of it. Fits at codes 0 and 7 (review runs)
+   moved the stage pole as about I^-0.75 with the gain nearly fixed, and the scaled model read
+   6.6% wide at tt, code 0, and 3.6% narrow at code 7. The record now fits the model at every
+   code from a transistor run at that code.
+6. The spectrum was resampled at the smallest step of the trace, which ngspice makes 10 fs near
+   breakpoints, so each run took a 1.28e8-point FFT and 6 GB. It now uses a fixed grid of 20,000
+   points a period, which gave the same band to 0.1 MHz.
+7. A stage's settled output sits below the tanh's swing when its gain is finite, and setting the
+   swing to the settled level left the model's levels 1 to 2% low. The swing is now fitted near
+   the level, which cut the stage fit errors to 3 to 6 mV rms and tt's width error from 1.5% to
+   0.4%.
