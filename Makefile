@@ -41,6 +41,7 @@ model: setup
 MODEL_RUNS := build/records/model/spec/model
 JOBS ?= 4
 model-records: setup
+	rm -rf build/records
 	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold,ss_cold -j 4 --out build/records/model
 	FALSPUR_JOBS=$(JOBS) $(PYTHON) -m falspur.model codes doc/figures/width_code.png \
 		$(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold $(MODEL_RUNS)/ss_cold

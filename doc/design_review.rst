@@ -171,8 +171,9 @@ from the runs named in the last column, whose records are in the design notes.
      - The OTA tail fault is rebuilt with ``build = "make layout"``, since the layout reads
        its sizes from the cells. The model fault (driver pull-ups a tenth as long) is aimed
        at the project row ``model_peak``, an absolute limit on the model's peak.
-     - Faults check in CI. In a scratch copy with the patch the bench read model_peak 50.6 mV
-       at tt while model_agreement stayed at 0.55% (model notes, Failures on the way).
+     - Faults check in CI (both circuit faults caught in the CI run of dbb6be9). In a scratch
+       copy with the patch the bench read model_peak 50.6 mV at tt while model_agreement stayed
+       at 0.55% (model notes, Failures on the way).
    * - N3
      - A stripped schematic leaf lacks the wire capacitance, so a model fitted on it runs the
        line 11 to 24% fast.
@@ -180,7 +181,8 @@ from the runs named in the last column, whose records are in the design notes.
      - The drawn blocks are fitted on the core's own nets in a whole-circuit run of the
        extracted core at the middle code, each at its real load. Only the s2d and the driver
        get benches of their own, for their static transfers.
-     - Row ``model_agreement`` at every corner: 0.27 to 1.66% in ``make model-records``.
+     - Row ``model_agreement`` at every corner: 0.14 to 1.74% in the CI run of dbb6be9, and
+       within 2.2% at every code in ``make model-records``.
    * - N4
      - After extraction the CI run would take more than 30 minutes, and the model bench and
        its fault add runs at every corner.
@@ -189,7 +191,8 @@ from the runs named in the last column, whose records are in the design notes.
        2 ps breakpoint grid across each pulse with 20 ps steps between pulses. The model
        bench runs the middle code only, with no trim search (about 2.6 CPU minutes a
        corner), and its fault reruns only that bench.
-     - CI time in the README, CPU times in the bench and model notes.
+     - CI time in the README (27 min 17 s, 196 CPU minutes, with the model bench and its
+       fault), CPU times in the bench and model notes.
    * - N5
      - The trim range cannot hold the extracted corners.
      - medium

@@ -38,6 +38,7 @@ SPECTRUM_POINTS = 20000
 PULSE_MINIMUM = 0.02
 WIDTH_MINIMUM = 0.075
 BLOCKS = "model_blocks.spice"
+RECORDS = ROOT / "build" / "records" / "work"
 
 CORE = "v(xdut.xcore.{})"
 DRIVER = "v(xdut.xdrv.{})"
@@ -367,10 +368,6 @@ def _level(data, name, when):
     return float(np.interp(when, data["time"], data[name]))
 
 
-def _differential(window, first, second):
-    return window[first] - window[second]
-
-
 def reference_names():
     names = ["v(trigsrc)", "v(vdd)", "vdiff", "v(padp)", "v(padn)", "v(xdut.a)", "v(xdut.ab)",
              "v(xdut.y)", "v(xdut.yb)", "v(xdut.vp)", "v(xdut.vn)", "v(xdut.idrv)"]
@@ -670,9 +667,11 @@ def read_blocks(path):
 
 
 def record_setup(run_folder, name):
-    """A folder beside a model bench run, with the run's header, netlist and .spiceinit."""
+    """A record folder for a model bench run, with the run's header, netlist and .spiceinit.
+
+    It lies outside signoff's output, which signoff will not reuse once it holds other files."""
     run_folder = Path(run_folder)
-    folder = run_folder.parent / f"{run_folder.name}_{name}"
+    folder = RECORDS / f"{run_folder.name}_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     for needed in ("header.spice", "cells.spice"):
         if not (run_folder / needed).exists():
@@ -794,7 +793,8 @@ def main(argv=None):
             data = waves.read(path, ["vdiff"])
             frequency, level = line_spectrum(data["time"], data["vdiff"], PERIOD)
             band, lower, upper = bandwidth(data["time"], data["vdiff"], PERIOD)
-            print(f"-10 dB band {lower / 1e9:.3f} to {upper / 1e9:.3f} GHz, {band / 1e9:.3f} GHz wide")
+            print(f"-10 dB band {lower / 1e9:.3f} to {upper / 1e9:.3f} GHz, "
+                  f"{band / 1e9:.3f} GHz wide")
             plot.plot_spectrum(frequency, level, lower, upper, args[1])
         else:
             print(f"error: {USAGE}", file=sys.stderr)

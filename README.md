@@ -27,7 +27,7 @@ estimated wire loads.
 
 ## Results
 
-From the CI run of `.ci/run` on a clean clone of commit c71abe2 (`signoff run signoff/falspur.toml`,
+From the CI run of `.ci/run` on a clean clone of commit dbb6be9 (`signoff run signoff/falspur.toml`,
 its `spec/table.md` and `spec/values.csv`). Every row simulates the extracted core with the s2d and
 the driver on schematic transistors with estimated wire loads, so signoff labels each row "met on
 the schematic" (the pending row `extracted_rows` says why). The headroom and loop rows run on the
@@ -47,17 +47,25 @@ schematic leaves, because they probe devices by name. The worst corner is given 
 | startup | at most 1000 ns | 86.5 ns | tt | met |
 | model_agreement | at most 10% | 1.74% | ss_hot | met, model against the extracted core |
 | width_untrimmed (stretch) | 200 to 300 ps | 217.1 to 263.3 ps | ff_cold, ss_hot | met |
-| bandwidth (stretch) | at least 2.5 GHz | 2.15 GHz | ss_hot | unmet at three corners (2.15 to 2.53 GHz, from the model), pending |
+| bandwidth (stretch) | at least 2.5 GHz | 2.15 GHz | ss_hot | missed at three corners (2.15 to 2.53 GHz, from the model), pending |
 | delay_floor (project) | at most 1 ps | 0.031 ps | ss_hot | met |
 | level_offset (project) | at most 10 mV | 2.15 mV | ff_cold | met |
 | headroom (project, schematic) | at least 0 mV | 29.8 mV | ss_hot | met |
 | model_peak (project) | at least 150 mV | 184.5 mV | ff_cold | met, the model's peak at the middle code |
 | model_peak_agreement (project) | at most 10% | 0.94% | tt | met |
 
-The trim search selects code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The core's own
-configuration (`signoff run signoff/core.toml`) ends `SIGNOFF PASS` in the same run: zero DRC
+The trim search selects code 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. Both
+configurations end `SIGNOFF PASS` in that run. The core's own (`signoff/core.toml`) has zero DRC
 errors, an LVS match, the `y_width` row at every corner, our own LU.b and wide-metal spacing row
-(`layout_rules`, 0 violations) and the planted layout fault caught.
+(`layout_rules`, 0 violations) and the planted layout fault caught. The whole circuit's
+(`signoff/falspur.toml`) catches both planted circuit faults: the OTA tail slip on `startup` and
+the driver pull-up slip on `model_peak`, the model's own peak. The stretch row `bandwidth` is
+printed as missed and gates nothing, and the pending list keeps it with the other open items.
+
+The Verilog-A model (`model/`, built by OpenVAF) takes every parameter from the transistors at
+the corner it runs at: the drawn blocks from their own nets in a whole-circuit run of the
+extracted core, the s2d and the driver also from benches of their own (model notes). The
+datasheet gives the trim procedure, the curves and the limits of this release.
 
 ![Pulse at tt](doc/figures/pulse_tt.png)
 
@@ -82,8 +90,9 @@ The last of 16 pulses of the train bench at tt and the trimmed code (3), from th
 | `make jitter` | the timing jitter estimate of the delay line from `.noise`, with the check that the poly resistors make noise |
 
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
-The CI run on a clean clone with an empty HOME took 20 min 17 s of wall time (146 CPU
-minutes) on 8 cores, nearly all of it the two sign-off runs.
+The CI run on a clean clone with an empty HOME took 27 min 17 s of wall time (196 CPU
+minutes) on 8 cores, nearly all of it the two sign-off runs. The train and ripple benches, each a
+trim search and 18 trigger periods on the extracted core, are the longest runs.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, OpenVAF, KLayout's Python
 module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in

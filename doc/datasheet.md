@@ -59,12 +59,33 @@ trimmed.
 
 ## Results
 
-The sign-off runs simulate the extracted core with the s2d and the driver on schematic
-transistors, so each such figure is marked "extracted core". Figures marked "schematic" come from
-the schematic leaves, and "model" figures from the Verilog-A model with its parameters fitted at
-the same corner. The README gives the same table with the worst corner of each row.
+The figures come from the CI run of `.ci/run` on a clean clone of commit dbb6be9 (`signoff run
+signoff/falspur.toml`, its `spec/table.md` and `spec/values.csv`), except where another run is
+named. The sign-off runs simulate the extracted core with the s2d and the driver on schematic
+transistors, marked "extracted core" below. Figures marked "schematic" come from the schematic
+leaves, and "model" figures from the Verilog-A model with its parameters fitted at the same
+corner. The README gives the same rows with the worst corner of each.
 
-RESULTS
+| figure | tt | worst (corner) | requirement | from |
+|---|---|---|---|---|
+| width after trim | 255.4 ps (code 3) | 245.5 to 255.4 ps over the corners | 250 +- 30 ps | extracted core, trim bench |
+| width shift under mismatch, 20 seeds | | 12.3 ps (seed 5) | at most 15 ps at tt | extracted core, mismatch bench |
+| peak amplitude | 221.4 mV | 185.9 mV (ff_cold) | at least 150 mV | extracted core, trim bench |
+| supply disturbance | 1.94 mV | 2.71 mV (ff_cold) | at most 8 mV | extracted core, train bench |
+| ripple delay shift, 20 mV at 47 MHz | 1.42 ps | 3.82 ps (ss_cold) | at most 10 ps | extracted core, ripple bench |
+| power | 12.1 mW | | at most 16 mW at tt | extracted core, train bench |
+| replica loop phase margin, codes 0, 4, 7 | 85.8 deg | 83.4 deg (ff_cold) | at least 55 deg | schematic, loop bench |
+| start-up | 86.5 ns | 86.5 ns (tt) | at most 1000 ns | extracted core, startup bench |
+| width at the middle code, before trim | 240.3 ps | 217.1 ps (ff_cold) to 263.3 ps (ss_hot) | 250 ps +- 20% (stretch) | extracted core, trim bench |
+| model against transistors, width | 0.43% | 1.74% (ss_hot) | at most 10% | model and extracted core, model bench |
+| model against transistors, peak | 0.94% | 0.94% (tt) | at most 10% (project row) | model and extracted core, model bench |
+| -10 dB bandwidth of 64 pulses | 2.30 GHz | 2.15 GHz (ss_hot), met at ff_cold only | at least 2.5 GHz (stretch) | model, model bench |
+| timing jitter of the delay line | 2.0 ps rms | 4.8 ps rms (ss_cold) | none | estimate from `.noise` at the balanced point, an upper bound (`make jitter`, jitter notes) |
+| core area | 28,319 um2 | | reported only | layout, `layout/core.py` |
+
+The jitter figure is the stationary noise of the line held at its balanced point, read through
+the slope of its output crossing, because ngspice has no periodic noise analysis. The same runs
+give 0.18 to 0.23 ps rms for one stage on its own.
 
 ## Trim procedure
 
@@ -154,7 +175,7 @@ decap are not drawn.
   sign-off table labels every row "met on the schematic" although the core in it is extracted.
 - The NAND output edge into the first driver buffer is about 220 ps (10-90% equivalent), not the
   100 ps the design review asked. Width and peak are met at every corner.
-- The -10 dB bandwidth (stretch) is 2.15 to 2.52 GHz from the model, met at ff_cold only.
+- The -10 dB bandwidth (stretch) is 2.15 to 2.53 GHz from the model, met at ff_cold only.
 - The model agrees with the transistors within 1.8% in width and 1% in peak at 50 MHz, the
   middle code and every corner, and within 2.2% at every code. At 499.2 MHz it reads narrow
   (see Width against trigger rate).
