@@ -70,8 +70,9 @@ run is 106 s of it, the model 9 s and the fits a few seconds).
 ## Results
 
 `make model-records` (the model bench at the four corners in one `signoff sim`, then the
-records below, which took 19 min of wall time and 78 CPU minutes with six jobs), on commit
-2edea74 with the fit changes of the model review (design review, M rows) in the working tree.
+records below, which took 19 min of wall time and 78 CPU minutes with six jobs), on the working
+tree that was then committed as dbb6be9. The CI run of dbb6be9 printed the same figures for the
+model bench.
 
 | corner | transistor width (ps) | model width (ps) | error | transistor peak (mV) | model peak (mV) | error | -10 dB band (GHz) |
 |---|---|---|---|---|---|---|---|
