@@ -109,9 +109,11 @@ JITTER := build/jitter
 JITTER_CORNERS := tt ss_hot ff_cold ss_cold
 jitter: setup
 	mkdir -p $(JITTER)
-	cp $(TRIM_TT)/cells.spice $(TRIM_TT)/header.spice $(JITTER)/ 2> /dev/null || \
+	cp $(TRIM_TT)/cells.spice $(TRIM_TT)/header.spice $(TRIM_TT)/../../../spice/.spiceinit \
+		$(JITTER)/ 2> /dev/null || \
 		{ signoff sim $(CONFIG) trim --corner tt -j 1 --out $(JITTER)/trim && \
-		cp $(JITTER)/trim/spec/trim/tt/cells.spice $(JITTER)/trim/spec/trim/tt/header.spice $(JITTER)/; }
+		cp $(JITTER)/trim/spec/trim/tt/cells.spice $(JITTER)/trim/spec/trim/tt/header.spice \
+		$(JITTER)/trim/spice/.spiceinit $(JITTER)/; }
 	$(PYTHON) -m falspur.jitter resistors $(JITTER)
 	printf '%s\n' $(JITTER_CORNERS) | \
 		xargs -P 2 -I {} $(PYTHON) -m falspur.jitter corner {} $(JITTER) > /dev/null

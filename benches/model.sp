@@ -4,6 +4,7 @@
 .include benches/port.inc
 vsupply VDD 0 {supply}
 vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+rtrig trigsrc TRIG 50
 
 * input path
 ns2d TRIG A AB s2d_block

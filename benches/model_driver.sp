@@ -11,7 +11,6 @@ vxd XD 0 0
 ey Y 0 vol='{common} + v(XD) / 2'
 eyb YB 0 vol='{common} - v(XD) / 2'
 xdrv Y YB PADP PADN VP VN IDRV VDD 0 driver
-vtrigsrc trigsrc 0 0
 
 .dc vxd -0.5 0.5 1m
 .control

@@ -2,10 +2,12 @@
 * Both inputs sit at the supply, so E = EB and D = DB, and every line stage rests at its
 * crossing point. The supply, bias, trim and port loads are those of the common fixture.
 
-* package and supply decap
+* supply, bias and trim
 vsup vext 0 {vdd}
-lpkg vext vpkg 1n
-rpkg vpkg VDD 0.5
+ibias vext IBIAS 20u
+.include benches/supply.inc
+
+* supply decap of the top cell
 xd1 VDD 0 cap_cmim w=75u l=75u
 xd2 VDD 0 cap_cmim w=75u l=75u
 xd3 VDD 0 cap_cmim w=75u l=75u
@@ -14,15 +16,6 @@ xd5 VDD 0 cap_cmim w=75u l=75u
 xd6 VDD 0 cap_cmim w=75u l=75u
 xd7 VDD 0 cap_cmim w=75u l=75u
 xd8 VDD 0 cap_cmim w=75u l=75u
-
-* bias and trim
-ibias vext IBIAS 20u
-etrim2 trim2src 0 vext 0 {floor(code/4)}
-etrim1 trim1src 0 vext 0 {floor(code/2)-2*floor(code/4)}
-etrim0 trim0src 0 vext 0 {code-2*floor(code/2)}
-rtrim2 trim2src TRIM2 1k
-rtrim1 trim1src TRIM1 1k
-rtrim0 trim0src TRIM0 1k
 
 * inputs
 * The noise run gives up on the operating point when its input source has no AC value, so
@@ -33,11 +26,7 @@ vinb AB 0 {vdd}
 xcore A AB IBIAS TRIM2 TRIM1 TRIM0 Y YB VP VN IDRV REP VDD 0 core
 xdrv Y YB PADP PADN VP VN IDRV VDD 0 driver
 
-* port
-rpadp PADP 0 50
-cpadp PADP 0 200f
-rpadn PADN 0 50
-cpadn PADN 0 200f
+.include benches/port.inc
 
 .option method=gear reltol=1e-4
 .control

@@ -26,7 +26,6 @@ BALANCES = ("balance_e", "balance_d", "balance_n1", "balance_n2", "balance_n3", 
 FIT_SPAN = 5e-12
 STAGE = 3
 LIMITS = ROOT / "signoff" / "falspur.limits.toml"
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 SECTIONS = {
     "cornermoslv.lib": "mos_{process}",
     "cornermoshv.lib": "mos_{process}",
@@ -329,21 +328,12 @@ def corner_header(base, name, target, limits=LIMITS):
     return Path(target)
 
 
-def write_spiceinit(folder, header):
-    """Load the kit's compact models as the sign-off runs do, from the kit the header names."""
-    library = next((line.split()[1] for line in _lines(header)
-                    if line.lower().startswith(".lib")), None)
-    if library is None:
-        raise MeasureError(f"{header}: no .lib line")
-    osdi = Path(library).parent.parent / "osdi"
-    files = [osdi / f"{name}.osdi" for name in OSDI]
-    missing = [str(path) for path in files if not path.exists()]
-    if missing:
-        raise MeasureError("missing model files: " + ", ".join(missing))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {path}" for path in files]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+def copy_spiceinit(base, folder):
+    """The sign-off run's .spiceinit, which loads the kit's compact models, into a run folder."""
+    source = Path(base) / ".spiceinit"
+    if not source.exists():
+        raise MeasureError(f"{source} does not exist; copy it from the sign-off run's spice folder")
+    (Path(folder) / ".spiceinit").write_text(source.read_text())
 
 
 def run(folder, header, netlist, body, outputs, tag):
@@ -377,7 +367,7 @@ def resistors(base):
     folder = Path(base) / "resistors"
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(base_header, "tt", folder / "header.spice")
-    write_spiceinit(folder, header)
+    copy_spiceinit(base, folder)
     paths = run(folder, header, netlist, "benches/noise_resistors.sp",
                 ["noise_rppd.dat", "noise_rsil.dat", "resistors.txt"], "resistors")
     return resistor_figures(paths[:2], paths[2], folder / "resistors.log")
@@ -421,7 +411,7 @@ def corner(base, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "jitter.txt").unlink(missing_ok=True)
     header = corner_header(base_header, name, folder / "header.spice")
-    write_spiceinit(folder, header)
+    copy_spiceinit(base, folder)
 
     # balanced line
     noise_path, balance_path, line_path, stage_path = run(

@@ -40,8 +40,8 @@ rising crossing in the same transient.
 
 The corner headers are written from the tt header of the trim bench and the corner table in
 `signoff/falspur.limits.toml`, and they match line for line the headers that signoff writes for
-those corners. Each run folder gets a `.spiceinit` that loads the kit's OSDI models as the
-sign-off runs do, because the rppd and rsil (r3_cmc) do not load without it.
+those corners. Each run folder gets a copy of the sign-off run's `.spiceinit`, which loads the kit's OSDI
+models, because the rppd and rsil (r3_cmc) do not load without it.
 
 ## Resistor check
 
