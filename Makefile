@@ -4,7 +4,7 @@ CONFIG := signoff/falspur.toml
 TRAIN := build/signoff/falspur.sim.train/spec/train/tt
 
 .PHONY: all setup run test pytest signoff model model-records mismatch100 mismatch-blocks levels startup \
-	layout layout-figure clean jitter pulse-corners width-temperature
+	layout layout-figure clean jitter pulse-corners width-temperature band-record
 
 all: run
 
@@ -14,9 +14,15 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
-# The whole circuit at typical: width, peak and power, and a plot of the pulse
-run: setup
-	signoff sim $(CONFIG) train --corner tt
+# The whole circuit at typical: width, peak and power, and a plot of the pulse. The bench
+# writes a line to build/progress.log as each width run and the train start and end, which
+# is shown while it runs.
+PROGRESS := $(CURDIR)/build/progress.log
+run: setup layout model
+	@rm -f $(PROGRESS) && touch $(PROGRESS)
+	@tail -n +1 -f $(PROGRESS) & watcher=$$!; \
+	FALSPUR_PROGRESS=$(PROGRESS) FALSPUR_START=$$(date +%s) signoff sim $(CONFIG) train --corner tt; \
+	status=$$?; sleep 1; kill $$watcher; exit $$status
 	$(PYTHON) -m falspur.plot train $(TRAIN)/train_train.dat doc/figures/pulse_tt.png
 
 test: layout model pytest signoff
@@ -49,6 +55,13 @@ model-records: setup
 		$(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold $(MODEL_RUNS)/ss_cold
 	$(PYTHON) -m falspur.model rates doc/figures/width_rate.png $(MODEL_RUNS)/tt
 	$(PYTHON) -m falspur.model spectrum doc/figures/spectrum_tt.png $(MODEL_RUNS)/tt
+
+# The -10 dB band of 64 transistor pulses at tt, at the code where the model bench took its own
+# band, beside the model's band
+BAND_RUN := build/records/band/spec/model/tt
+band-record: setup layout model
+	signoff sim $(CONFIG) model --corner tt --out build/records/band
+	$(PYTHON) -m falspur.model band $(BAND_RUN)
 
 mismatch100: setup
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100

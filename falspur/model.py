@@ -25,12 +25,19 @@ AFTER = 1.4e-9
 SETTLED = 50
 CROSSING_WEIGHT = 0.2
 FIT_LIMIT = 0.25
+# lowest s2d linear range that the transient fit may take, far below the one it finds
+LINEAR_FLOOR = 1e-4
 
 # model runs
 PERIOD = 20e-9
 TRIGGERS = 65
 MODEL_STEP = 5e-12
 SPECTRUM_PULSES = 64
+SCAN_TRIGGERS = 4
+POLE_EXPONENT = 0.75
+TRIMMED_POLES = {**{f"stage{index}": ("pole_tau_s",) for index in range(1, 6)},
+                 "nand_block": ("pole_tau_s", "lower_tau_s"),
+                 "driver_block": ("first_tau_s", "second_tau_s")}
 # 1 ps at 50 MHz, a fixed grid whatever the smallest step of the trace
 SPECTRUM_POINTS = 20000
 # Pulses far below the peak limit still give a peak, so that a weak driver reads as a
@@ -38,6 +45,8 @@ SPECTRUM_POINTS = 20000
 PULSE_MINIMUM = 0.02
 WIDTH_MINIMUM = 0.075
 BLOCKS = "model_blocks.spice"
+BAND_CODE = "band_code.txt"
+BAND_TRANSISTOR_TRIGGERS = 65
 RECORDS = ROOT / "build" / "records" / "work"
 
 CORE = "v(xdut.xcore.{})"
@@ -474,18 +483,31 @@ def fit_s2d(x, y):
 
 
 def s2d_card(transfer, data, edges):
-    """Static transfer from the s2d's own bench, pole from the transistor run."""
-    (swing, pass_gain, threshold, linear, offset), static_rms = fit_s2d(
+    """Swing, pass gain, threshold and offset from the s2d's own static bench; linear range and
+    pole together from the transistor run.
+
+    The cross-coupled pair makes the static step sharper than any sweep resolves, so the static
+    fit leaves the linear range on its bound. The regeneration is a matter of time, and the
+    transistor run's edges set the range that goes with the pole."""
+    (swing, pass_gain, threshold, _, offset), static_rms = fit_s2d(
         transfer["v(trig)"], transfer["v(a)"] - transfer["v(ab)"])
     middle = float(np.mean((transfer["v(a)"] + transfer["v(ab)"]) / 2))
 
     parts = windows(data["time"], [data["v(trigsrc)"], data["v(xdut.a)"], data["v(xdut.ab)"]],
                     edges)
-    targets = [offset + swing * np.tanh((part[0] - threshold) / linear)
-               + pass_gain * (part[0] - threshold) for part in parts]
-    tau, rms = fit_pole("s2d", targets, [part[1] - part[2] for part in parts])
+    outputs = [part[1] - part[2] for part in parts]
+
+    def response(point, index):
+        linear, tau_ps = point
+        target = (offset + swing * np.tanh((parts[index][0] - threshold) / linear)
+                  + pass_gain * (parts[index][0] - threshold))
+        return first_order(target, tau_ps * 1e-12, outputs[index][0])
+
+    sweep = float(np.ptp(transfer["v(trig)"]))
+    (linear, tau_ps), rms = _fit("s2d", response, outputs, [sweep / 10, 30.0],
+                                 [LINEAR_FLOOR, 0.2], [sweep, 2000.0], swing)
     return ("s2d", {"swing_v": swing, "pass_gain": pass_gain, "threshold_v": threshold,
-                    "linear_v": linear, "offset_v": offset, "pole_tau_s": tau,
+                    "linear_v": linear, "offset_v": offset, "pole_tau_s": tau_ps * 1e-12,
                     "middle_v": middle}), max(rms, static_rms)
 
 
@@ -557,10 +579,12 @@ def block_text(cards, coupling, supply):
     return "\n".join([f".param supply={supply:.6g}", card_text(cards), *coupling])
 
 
-def parameters(setup, code=runner.MIDDLE_CODE):
-    """Transistor run and short benches at one corner; returns the cards and the reference."""
+def parameters(setup, code=runner.MIDDLE_CODE, suffix=""):
+    """Transistor run and short benches at one corner; returns the cards and the reference.
+
+    suffix keeps the traces of another code apart from the middle code's, which the records read."""
     reference = runner.simulate(setup, "benches/model_reference.sp", "reference.dat", code,
-                                "reference")
+                                f"reference{suffix}")
     data = waves.read(reference, reference_names())
     edges = _edges(reference, data)
     width_ps, peak_mv = pulse_figures(reference, data, edges)
@@ -572,10 +596,10 @@ def parameters(setup, code=runner.MIDDLE_CODE):
             "vn": _level(data, "v(xdut.vn)", idle), "idrv": _level(data, "v(xdut.idrv)", idle),
             "common": (_level(data, "v(xdut.y)", idle) + _level(data, "v(xdut.yb)", idle)) / 2}
     terms = " ".join(f"{key}={value:.6g}" for key, value in bias.items())
-    s2d_path = runner.simulate(setup, "benches/model_s2d.sp", "s2d.dat", code, "s2d",
+    s2d_path = runner.simulate(setup, "benches/model_s2d.sp", "s2d.dat", code, f"s2d{suffix}",
                                extra=f".param {terms}")
     driver_path = runner.simulate(setup, "benches/model_driver.sp", "driver.dat", code,
-                                  "driver", extra=f".param {terms}")
+                                  f"driver{suffix}", extra=f".param {terms}")
     s2d_transfer = waves.read(s2d_path, ["v(trig)", "v(a)", "v(ab)"])
     driver_transfer = waves.read(driver_path, ["v(xd)", "v(xdrv.b1)", "v(xdrv.b1b)",
                                                "v(xdrv.b2)", "v(xdrv.b2b)", "v(xdrv.dp)",
@@ -609,13 +633,90 @@ def figures(transistor, modelled, band):
     return result
 
 
+def carried_cards(cards, code, fitted_code=runner.MIDDLE_CODE):
+    """The cards of one code carried to another by the trim law, for a first guess of its width.
+
+    Only the poles of the blocks on VN move: fits at codes 0 and 7 moved them as about I^-0.75
+    with the gains nearly fixed."""
+    factor = ((7 + fitted_code) / (7 + code)) ** POLE_EXPONENT
+    carried = {}
+    for label, (module, values) in cards.items():
+        values = dict(values)
+        for key in TRIMMED_POLES.get(label, ()):
+            if key not in values:
+                raise MeasureError(f"card {label} has no {key}")
+            values[key] *= factor
+        carried[label] = (module, values)
+    missing = sorted(set(TRIMMED_POLES) - set(cards))
+    if missing:
+        raise MeasureError("no card for " + ", ".join(missing))
+    return carried
+
+
+def nearest_code(widths, target=runner.TARGET_PS):
+    """The code whose width is nearest the target, the lower code on a tie."""
+    known = {code: width for code, width in widths.items() if width is not None}
+    if not known:
+        raise MeasureError("no code gives a pulse large enough for its width")
+    return min(known, key=lambda code: (abs(known[code] - target), code))
+
+
+def neighbour_to_try(fitted, scan, code, target=runner.TARGET_PS):
+    """The next code to fit, or None, when the fitted width at `code` misses the target.
+
+    The width falls as the code rises. The neighbour's width is guessed from the fitted one and
+    the scan's step, and it is fitted only when that guess lies nearer the target."""
+    neighbour = code + 1 if fitted > target else code - 1
+    if neighbour not in scan or scan[neighbour] is None or scan[code] is None:
+        return None
+    guess = fitted + scan[neighbour] - scan[code]
+    return neighbour if abs(guess - target) < abs(fitted - target) else None
+
+
+def model_width(setup, blocks, code, tag, triggers=SCAN_TRIGGERS):
+    path = model_trace(setup, blocks, code, tag, triggers=triggers)
+    data = waves.read(path, ["v(trigsrc)", "vdiff"])
+    return pulse_figures(path, data, _edges(path, data))[0]
+
+
+def band_at_trim(setup, found, coupling):
+    """Model band at the code whose model width is nearest the target.
+
+    A scan with the middle code's cards carried to every code picks a code, the blocks are fitted
+    again at that code (and at a neighbour that may be nearer), and 64 model pulses at the
+    chosen code give the band."""
+    middle = runner.MIDDLE_CODE
+    scan = {code: model_width(setup, block_text(carried_cards(found["cards"], code), coupling,
+                                                found["supply"]), code, f"scan{code}")
+            for code in runner.CODES}
+    fitted = {middle: found}
+    widths = {}
+    code = nearest_code(scan)
+    while code is not None and code not in widths:
+        if code not in fitted:
+            fitted[code] = parameters(setup, code, f"_code{code}")
+        blocks = block_text(fitted[code]["cards"], coupling, fitted[code]["supply"])
+        widths[code] = model_width(setup, blocks, code, f"fitted{code}")
+        if widths[code] is None:
+            break
+        code = neighbour_to_try(widths[code], scan, code)
+    chosen = nearest_code(widths)
+    blocks = block_text(fitted[chosen]["cards"], coupling, fitted[chosen]["supply"])
+    path = model_trace(setup, blocks, chosen, "band")
+    data = waves.read(path, ["v(trigsrc)", "vdiff"])
+    band = bandwidth(data["time"], data["vdiff"], PERIOD)
+    (setup.folder / BAND_CODE).write_text(f"{chosen}\n")
+    return band, chosen, widths[chosen]
+
+
 def run(setup):
     found = parameters(setup)
-    blocks = block_text(found["cards"], coupling_lines(setup.netlist), found["supply"])
+    coupling = coupling_lines(setup.netlist)
+    blocks = block_text(found["cards"], coupling, found["supply"])
     path = model_trace(setup, blocks, runner.MIDDLE_CODE, "model")
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     modelled = pulse_figures(path, data, _edges(path, data))
-    band = bandwidth(data["time"], data["vdiff"], PERIOD)
+    band, band_code, band_width = band_at_trim(setup, found, coupling)
 
     # blocks and fit errors, for the records that rerun the model
     fits = [f"* {label}: {rms * 1e3:.2f} mV rms" for label, rms in found["fits"].items()]
@@ -625,6 +726,8 @@ def run(setup):
 
     stages = [f"stage{index}" for index in range(1, 6)]
     return figures((found["width_ps"], found["peak_mv"]), modelled, band) + [
+        ("band_code", band_code),
+        ("band_width_ps", band_width),
         ("stage_swing_mv", float(np.mean([found["levels"][label] for label in stages])) * 1e3),
         ("stage_tau_ps", float(np.mean([found["cards"][label][1]["pole_tau_s"]
                                         for label in stages])) * 1e12),
@@ -750,6 +853,28 @@ def check_rate(run_folder, rate=CHECKED_RATE_MHZ, triggers=24):
     return trace_pulses(path, period, skip=triggers - 4)
 
 
+def read_band_code(run_folder):
+    path = Path(run_folder) / BAND_CODE
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file; run the model bench first")
+    text = path.read_text().strip()
+    if not text.isdigit() or int(text) not in runner.CODES:
+        raise MeasureError(f"{path}: '{text}' is not a trim code")
+    return int(text)
+
+
+def record_band(run_folder):
+    """Band of 64 transistor pulses at the model bench's band code, beside the model's band."""
+    code = read_band_code(run_folder)
+    model_path = Path(run_folder) / "model_band.dat"
+    data = waves.read(model_path, ["vdiff"])
+    modelled = bandwidth(data["time"], data["vdiff"], PERIOD)
+    setup = record_setup(run_folder, "band")
+    path = runner.simulate(setup, "benches/band.sp", "band.dat", code, "transistors")
+    data = waves.read(path, ["vdiff"])
+    return code, bandwidth(data["time"], data["vdiff"], PERIOD), modelled
+
+
 def _table(rows, header):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -757,7 +882,7 @@ def _table(rows, header):
 
 
 USAGE = ("usage: python3 -m falspur.model compile FOLDER | codes OUT.png RUN... | "
-         "rates OUT.png RUN | spectrum OUT.png RUN")
+         "rates OUT.png RUN | spectrum OUT.png RUN | band RUN")
 
 
 def main(argv=None):
@@ -789,13 +914,22 @@ def main(argv=None):
                                 "transistor width (ps)"]))
             plot.plot_rates(table, checks, args[1])
         elif len(args) == 3 and args[0] == "spectrum":
-            path = Path(args[2]) / "model_model.dat"
+            path = Path(args[2]) / "model_band.dat"
             data = waves.read(path, ["vdiff"])
             frequency, level = line_spectrum(data["time"], data["vdiff"], PERIOD)
             band, lower, upper = bandwidth(data["time"], data["vdiff"], PERIOD)
             print(f"-10 dB band {lower / 1e9:.3f} to {upper / 1e9:.3f} GHz, "
                   f"{band / 1e9:.3f} GHz wide")
             plot.plot_spectrum(frequency, level, lower, upper, args[1])
+        elif len(args) == 2 and args[0] == "band":
+            code, transistors, modelled = record_band(args[1])
+            rows = [[name, f"{lower / 1e9:.3f}", f"{upper / 1e9:.3f}", f"{band / 1e9:.3f}"]
+                    for name, (band, lower, upper) in (("transistors", transistors),
+                                                       ("model", modelled))]
+            print(f"code {code}, 64 pulses at 50 MHz")
+            print(_table(rows, ["pulses", "lower (GHz)", "upper (GHz)", "band (GHz)"]))
+            print(f"transistors less model: "
+                  f"{(transistors[0] / modelled[0] - 1) * 100:+.1f}% of the model's band")
         else:
             print(f"error: {USAGE}", file=sys.stderr)
             return 1

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import benches
@@ -79,10 +80,25 @@ def spiceinit_above(run_folder):
     return text
 
 
+def progress(message):
+    """A line on the progress file that `make run` shows, with the time since the run began.
+
+    signoff keeps a command bench's own output until the bench ends, so the lines go to a file."""
+    path = os.environ.get("FALSPUR_PROGRESS")
+    if not path:
+        return
+    start = float(os.environ.get("FALSPUR_START", "0")) or time.time()
+    with open(path, "a") as stream:
+        stream.write(f"[{time.time() - start:7.1f} s] {message}\n")
+
+
 def width_at(setup, code, tag=None, header=None, netlist=None):
+    progress(f"width at code {code}: started")
     path = simulate(setup, "benches/pulses.sp", "width.dat", code, tag or f"code{code}", header,
                     netlist)
-    return dict(benches.width(path))
+    figures = dict(benches.width(path))
+    progress(f"width at code {code}: {figures['width_ps']:.1f} ps")
+    return figures
 
 
 def search(setup):
@@ -202,8 +218,11 @@ def mismatch(setup):
 def trained(bench):
     def run(setup):
         best, _ = search(setup)
+        progress(f"{bench} at code {best}: started")
         path = simulate(setup, f"benches/{bench}.sp", f"{bench}.dat", best, bench)
-        return [("code", best)] + getattr(benches, bench)(path)
+        figures = getattr(benches, bench)(path)
+        progress(f"{bench} at code {best}: ended")
+        return [("code", best)] + figures
     return run
 
 

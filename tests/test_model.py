@@ -129,6 +129,44 @@ def test_fit_s2d_recovers_step_and_pass():
     assert offset == pytest.approx(0.02, abs=2e-3)
 
 
+def s2d_run(linear, tau, edges=(2e-9, 4e-9)):
+    """A static transfer with a step sharper than its sweep, and a transistor run whose s2d
+    output follows the same transfer with the given linear range behind one pole."""
+    sweep = np.linspace(0, 1.2, 601)
+
+    def transfer(x, width):
+        return 0.02 + 0.75 * np.tanh((x - 0.62) / width) + 0.7 * (x - 0.62)
+
+    static = transfer(sweep, 1e-5)
+    t = np.arange(0, 6e-9, STEP)
+    trigger = np.zeros_like(t)
+    for edge in edges:
+        trigger += 1.2 * np.clip((t - edge) / 100e-12, 0, 1)
+    trigger -= 1.2 * np.clip((t - 3e-9) / 100e-12, 0, 1)
+    output = model.first_order(transfer(trigger, linear), tau, transfer(0.0, linear))
+    common = 0.6
+    data = {"time": t, "v(trigsrc)": trigger, "v(xdut.a)": common + output / 2,
+            "v(xdut.ab)": common - output / 2}
+    transfer_data = {"v(trig)": sweep, "v(a)": common + static / 2, "v(ab)": common - static / 2}
+    return transfer_data, data, np.array(edges)
+
+
+def test_s2d_card_takes_linear_range_and_pole_from_the_transient():
+    transfer, data, edges = s2d_run(0.12, 40e-12)
+    (module, values), rms = model.s2d_card(transfer, data, edges[:1])
+    assert module == "s2d"
+    assert values["linear_v"] == pytest.approx(0.12, rel=0.05)
+    assert values["pole_tau_s"] == pytest.approx(40e-12, rel=0.05)
+    assert values["linear_v"] > 10 * model.LINEAR_FLOOR
+    assert values["threshold_v"] == pytest.approx(0.62, abs=2e-3)
+
+    # a slower pole with a sharper step, so that the two are not swapped
+    transfer, data, edges = s2d_run(0.03, 90e-12)
+    (_, values), _ = model.s2d_card(transfer, data, edges[:1])
+    assert values["linear_v"] == pytest.approx(0.03, rel=0.1)
+    assert values["pole_tau_s"] == pytest.approx(90e-12, rel=0.05)
+
+
 def test_fit_s2d_fails_when_the_output_falls():
     x = np.linspace(0, 1.2, 601)
     with pytest.raises(MeasureError):
@@ -520,3 +558,93 @@ def test_modules_are_continuous_in_time(path):
 def test_every_module_is_compiled_by_the_bench():
     assert sorted(path.stem for path in (model.ROOT / "model").glob("*.va")) == \
         sorted(model.MODULES)
+
+
+# band at the trimmed code
+
+def full_cards():
+    cards = {f"stage{index}": ("scl_stage", dict(CARDS["stage1"][1])) for index in range(1, 6)}
+    cards.update({label: (module, dict(values)) for label, (module, values) in CARDS.items()
+                  if label != "stage1"})
+    return cards
+
+
+def test_carried_cards_scale_the_trimmed_poles_by_the_tail_law():
+    cards = full_cards()
+
+    # code 0 has 7/11 of the middle code's tail current
+    carried = model.carried_cards(cards, 0)
+    factor = (11 / 7) ** 0.75
+    assert carried["stage3"][1]["pole_tau_s"] == pytest.approx(70e-12 * factor)
+    assert carried["nand_block"][1]["lower_tau_s"] == pytest.approx(70e-12 * factor)
+    assert carried["driver_block"][1]["second_tau_s"] == pytest.approx(94e-12 * factor)
+
+    # faster at the top code, and the fixed parts stay
+    carried = model.carried_cards(cards, 7)
+    assert carried["stage1"][1]["pole_tau_s"] == pytest.approx(70e-12 * (11 / 14) ** 0.75)
+    assert carried["input_line"][1]["pole_tau_s"] == pytest.approx(54e-12)
+    assert carried["stage1"][1]["gain"] == pytest.approx(2.4)
+    assert cards["stage1"][1]["pole_tau_s"] == pytest.approx(70e-12)
+
+
+def test_carried_cards_at_the_fitted_code_are_unchanged():
+    cards = full_cards()
+    carried = model.carried_cards(cards, 2, fitted_code=2)
+    assert carried["nand_block"][1]["pole_tau_s"] == pytest.approx(90e-12)
+
+
+@pytest.mark.parametrize("label, key", [("stage4", None), ("nand_block", "lower_tau_s")])
+def test_carried_cards_need_every_trimmed_pole(label, key):
+    cards = full_cards()
+    if key is None:
+        del cards[label]
+    else:
+        del cards[label][1][key]
+    with pytest.raises(MeasureError):
+        model.carried_cards(cards, 3)
+
+
+def test_nearest_code_picks_the_width_nearest_250_ps():
+    assert model.nearest_code({3: 262.0, 4: 247.0, 5: 236.0}) == 4
+    assert model.nearest_code({3: 252.0, 4: 240.0}) == 3
+    assert model.nearest_code({4: 240.0, 3: 252.0}) == 3
+
+
+def test_nearest_code_takes_the_lower_code_on_a_tie_and_skips_small_pulses():
+    assert model.nearest_code({5: 245.0, 4: 255.0}) == 4
+    assert model.nearest_code({4: 255.0, 5: 245.0}) == 4
+    assert model.nearest_code({0: None, 1: 290.0, 2: 270.0}) == 2
+
+
+def test_nearest_code_fails_without_a_width():
+    with pytest.raises(MeasureError):
+        model.nearest_code({0: None, 1: None})
+    with pytest.raises(MeasureError):
+        model.nearest_code({})
+
+
+def test_neighbour_to_try_moves_against_the_error():
+    scan = {2: 270.0, 3: 258.0, 4: 246.0, 5: 234.0}
+
+    # a fitted width above the target asks for a higher code, below it for a lower one
+    assert model.neighbour_to_try(257.0, scan, 3) == 4
+    assert model.neighbour_to_try(241.0, scan, 4) == 3
+
+    # no neighbour when the guess is no nearer, or the neighbour is out of the scan
+    assert model.neighbour_to_try(252.0, scan, 3) is None
+    assert model.neighbour_to_try(280.0, scan, 5) is None
+    assert model.neighbour_to_try(200.0, {2: 270.0, 3: None}, 2) is None
+
+
+@pytest.mark.parametrize("text", ["9\n", "four\n", "\n"])
+def test_band_code_must_be_a_trim_code(tmp_path, text):
+    (tmp_path / model.BAND_CODE).write_text(text)
+    with pytest.raises(MeasureError):
+        model.read_band_code(tmp_path)
+
+
+def test_band_code_is_read_and_a_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_band_code(tmp_path)
+    (tmp_path / model.BAND_CODE).write_text("3\n")
+    assert model.read_band_code(tmp_path) == 3
