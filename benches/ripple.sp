@@ -11,6 +11,7 @@ vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 set num_threads=1
 save v(trigsrc) v(padp) v(padn)
 tran 2p 365n 0 20p
+rusage all
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale
