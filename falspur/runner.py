@@ -13,6 +13,16 @@ TARGET_PS = 250.0
 MIDDLE_CODE = 4
 CODES = range(8)
 
+# The width follows the tail current I = Iu (7 + code) less than inversely, because the NAND
+# and the driver add a part that the trim does not scale. Across the model notes' table of
+# width against code the exponent runs from 0.61 (ff_cold) to 0.80 (ss_cold).
+WIDTH_EXPONENT = 0.7
+
+# A neighbour beyond the target is left unmeasured when the code's own error is at most this
+# share of the step that the law predicts. It can only be nearer beyond half the true step, so
+# the law may overstate the step by up to two thirds before the search picks a worse code.
+SKIP_SHARE = 0.3
+
 
 class Setup:
     def __init__(self):
@@ -85,24 +95,36 @@ def width_at(setup, code, tag=None, header=None, netlist=None):
     return dict(benches.width(path))
 
 
-def search(setup):
-    """Binary search of the 3-bit code for the width nearest the target.
+def law_width(width, code, other):
+    """The width at code `other`, scaled by the trim law from the width at `code`."""
+    return width * ((7 + code) / (7 + other)) ** WIDTH_EXPONENT
 
-    The width falls as the code rises, so each step halves the codes left."""
+
+def predicted_code(width_middle):
+    """The code whose width the trim law puts nearest the target, a tie to the lower code."""
+    return min(CODES, key=lambda code: (
+        abs(law_width(width_middle, MIDDLE_CODE, code) - TARGET_PS), code))
+
+
+def search(setup):
+    """The code whose width is nearest the target, from the middle code and the trim law.
+
+    The search starts at the code that the law predicts from the middle code's width, then
+    steps across the target, one code at a time, until the neighbour beyond the target is
+    either measured or too far to be nearer."""
     measured = {MIDDLE_CODE: width_at(setup, MIDDLE_CODE)}
-    low, high = min(CODES), max(CODES)
-    code = MIDDLE_CODE
-    step = 2
-    while step >= 1:
-        if measured[code]["width_ps"] > TARGET_PS:
-            code = min(code + step, high)
-        else:
-            code = max(code - step, low)
+    code = predicted_code(measured[MIDDLE_CODE]["width_ps"])
+    while True:
         if code not in measured:
             measured[code] = width_at(setup, code)
-        step //= 2
-    if code == low + 1 and measured[code]["width_ps"] < TARGET_PS and low not in measured:
-        measured[low] = width_at(setup, low)
+        width = measured[code]["width_ps"]
+        neighbour = code + 1 if width > TARGET_PS else code - 1
+        if neighbour not in CODES or neighbour in measured:
+            break
+        step = abs(law_width(width, code, neighbour) - width)
+        if abs(width - TARGET_PS) <= SKIP_SHARE * step:
+            break
+        code = neighbour
     best = min(measured, key=lambda key: (abs(measured[key]["width_ps"] - TARGET_PS), key))
     return best, measured
 

@@ -52,6 +52,66 @@ def test_search_finds_nearest_code(monkeypatch, tmp_path, middle, expected):
     assert len(calls) <= 4
 
 
+def test_law_width():
+    assert runner.law_width(240.0, 4, 4) == 240.0
+    # 240 * (11/10)^0.7, wider at the lower code
+    assert runner.law_width(240.0, 4, 3) == pytest.approx(256.56, abs=0.01)
+    assert runner.law_width(256.56, 3, 4) == pytest.approx(240.0, abs=0.01)
+
+
+# middle-code widths of the transistor table in the model notes, and the code nearest 250 ps
+MODEL_TABLE = {
+    "tt": {0: 319.3, 1: 293.8, 2: 272.9, 3: 255.4, 4: 240.3, 5: 227.1, 6: 215.5, 7: 205.2},
+    "ss_hot": {0: 359.8, 1: 327.6, 2: 302.1, 3: 281.1, 4: 263.3, 5: 248.0, 6: 234.5, 7: 222.7},
+    "ff_cold": {0: 284.6, 1: 263.3, 2: 245.5, 3: 230.3, 4: 217.1, 5: 205.5, 6: 195.2, 7: 186.0},
+    "ss_cold": {0: 362.9, 1: 324.0, 2: 294.3, 3: 270.6, 4: 251.1, 5: 234.6, 6: 220.4, 7: 207.9},
+}
+MODEL_CODES = {"tt": 3, "ss_hot": 5, "ff_cold": 2, "ss_cold": 4}
+
+
+@pytest.mark.parametrize("middle, expected", [
+    (250.0, 4),
+    (240.3, 3),   # law 256.5 at code 3, nearer than 240.3
+    (263.3, 5),
+    (217.1, 2),   # law 249.1 at code 2
+    (251.1, 4),
+    (400.0, 7),
+    (150.0, 0),
+])
+def test_predicted_code(middle, expected):
+    assert runner.predicted_code(middle) == expected
+
+
+@pytest.mark.parametrize("corner", MODEL_TABLE)
+def test_search_on_the_model_table_takes_two_runs(monkeypatch, tmp_path, corner):
+    best, calls = run_search(monkeypatch, tmp_path, MODEL_TABLE[corner])
+    assert best == MODEL_CODES[corner]
+    assert calls[0] == runner.MIDDLE_CODE
+    assert len(calls) <= 2
+
+
+@pytest.mark.parametrize("exponent", [0.45, 0.7, 1.0])
+def test_search_matches_every_code_under_another_law(monkeypatch, tmp_path, exponent):
+    # the true law may be weaker or stronger than the one the search predicts with
+    for middle in range(150, 401, 3):
+        table = {code: middle * (11 / (7 + code)) ** exponent for code in range(8)}
+        best, calls = run_search(monkeypatch, tmp_path, table)
+        nearest = min(range(8), key=lambda code: (abs(table[code] - 250), code))
+        assert best == nearest, middle
+        assert len(calls) == len(set(calls))
+
+
+@pytest.mark.parametrize("table, expected", [
+    # 262 and 238 ps lie 12 ps either side, from the middle code upward and downward
+    ({0: 330.0, 1: 310.0, 2: 290.0, 3: 275.0, 4: 262.0, 5: 238.0, 6: 225.0, 7: 215.0}, 4),
+    ({0: 320.0, 1: 300.0, 2: 285.0, 3: 262.0, 4: 238.0, 5: 225.0, 6: 215.0, 7: 205.0}, 3),
+])
+def test_search_tie_picks_the_lower_code(monkeypatch, tmp_path, table, expected):
+    best, calls = run_search(monkeypatch, tmp_path, table)
+    assert best == expected
+    assert sorted(calls) == [expected, expected + 1]
+
+
 def test_search_ties_and_order(monkeypatch, tmp_path):
     # unequal errors on either side, in both orders
     # the code above the middle is nearer
