@@ -11,3 +11,6 @@ The GDS cases of the layout rule tests are not stored here. `make_rules_cases.py
 
 The `merge_*.spice` files are small extracted netlists for `test_merge.py`: fingers to merge, the
 same with wire resistance, and a garbled one that must fail.
+
+`rusage.log` holds the lines that ngspice's `rusage all` printed after a width run on the
+extracted blocks at tt, and `rusage_no_rejected.log` the same without its rejected count.
