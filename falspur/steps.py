@@ -76,12 +76,13 @@ def figures(path, log, window=WINDOW):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 2:
-        print("error: usage: python3 -m falspur.steps DATA LOG", file=sys.stderr)
+    if len(args) not in (2, 3):
+        print("error: usage: python3 -m falspur.steps DATA LOG [WINDOW_NS]", file=sys.stderr)
         return 1
     try:
-        found = figures(args[0], args[1])
-    except MeasureError as error:
+        window = float(args[2]) * 1e-9 if len(args) == 3 else WINDOW
+        found = figures(args[0], args[1], window)
+    except (MeasureError, ValueError) as error:
         print("error: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
     for name, value in found:

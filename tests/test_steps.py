@@ -54,3 +54,9 @@ def test_figures_from_a_train(tmp_path, cases, synth):
     assert found["step_between_max_ps"] == pytest.approx(50.0, abs=0.01)
     assert found["points_window"] == pytest.approx(3 * 1200, abs=3)
     assert found["ms_per_point"] == pytest.approx(86.0401 / 8049 * 1e3)
+
+
+def test_main_fails_on_a_garbled_window(cases, capsys):
+    assert steps.main([str(cases / "tran_pulse.dat"), str(cases / "rusage.log"), "one"]) == 1
+    assert capsys.readouterr().err.startswith("error:")
+    assert steps.main([str(cases / "tran_pulse.dat")]) == 1
