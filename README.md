@@ -130,6 +130,7 @@ module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with 
 ## Trim
 
 The tail current is Iu (7 + code), 0.64 to 1.27 times its middle-code value, and the width falls
-as the code rises. The trim bench measures the middle code and then searches the codes by halves
-for the width nearest 250 ps, two triggers a code with the first pulse left out. The datasheet
-gives the procedure.
+as the code rises. The trim bench measures the middle code, predicts the best code from that width
+with the trim law and measures it, and then measures the neighbour across 250 ps only when it
+could be nearer. Each code runs two triggers with the first pulse left out. The datasheet gives
+the procedure.

@@ -91,16 +91,24 @@ give 0.18 to 0.23 ps rms for one stage on its own.
 
 ## Trim procedure
 
-The width falls as the code rises. For each part:
+The width falls as the code rises, roughly as the tail current to the power 0.7, that is as
+(7 + code)^-0.7. For each part:
 
 1. Set the middle code (TRIM2 high, TRIM1 and TRIM0 low) and measure the width at half peak.
-2. If the width is above 250 ps, try code 6, otherwise code 2.
-3. If that width is above 250 ps, go one code up, otherwise one code down, and measure again.
-4. Keep the code whose width lies nearest 250 ps. If code 1 is still narrower than 250 ps, try
-   code 0 as well.
+2. Scale that width by ((7 + 4) / (7 + code))^0.7 for every code, and measure the code whose
+   scaled width lies nearest 250 ps (nothing more to measure if that is the middle code).
+3. Take the neighbour on the far side of 250 ps: one code up if the width is above 250 ps,
+   otherwise one code down. Measure it unless it has been measured, or the code's own error is
+   at most 0.3 of the step that the law predicts to the neighbour. Repeat from the neighbour
+   while it lies on the same side.
+4. Keep the measured code whose width lies nearest 250 ps, the lower code on a tie.
 
-The trim bench runs exactly this search with two triggers a code. In the CI run of 1a1fa0a it
-selects code 4 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The width at every code and
+For example, a middle width of 222.3 ps scales to 255.8 ps at code 2, and code 2 then measures
+250.2 ps. The law puts code 3 17.8 ps lower, so code 3 cannot be nearer and is not measured.
+
+The trim bench runs exactly this search with two triggers a code. In the CI run of 1a1fa0a an
+earlier search by halves selected code 4 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold, and
+this one selects the same code at tt and ff_cold (bench notes, Trim search). The width at every code and
 corner below comes from `make model-records` on commit 7228d8f, whose driver was schematic and
 drove a 6 mA tail; it was not run again with the drawn driver, which moves each corner's widths
 by a few ps (246.2 ps at tt and code 4 against 240.3 ps).
