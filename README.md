@@ -96,7 +96,11 @@ figures equal the CI run's.
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
 The CI run of commit 1a1fa0a on a clean clone with an empty HOME took 28 min 0 s of wall time (188 CPU
 minutes) on 8 cores, nearly all of it the two sign-off runs. The train and ripple benches, each a
-trim search and 18 trigger periods on the extracted core, are the longest runs.
+trim search and 18 trigger periods on the extracted core, are the longest runs. A coarser
+breakpoint grid with longer steps between pulses, and a trim search that starts from the code
+predicted by the width law, cut those benches to about a fifth. The bench notes (CPU time)
+estimate about 50 CPU minutes for the whole run from single-bench runs, which has not yet been
+confirmed by a CI run.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, OpenVAF, KLayout's Python
 module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in
