@@ -189,12 +189,14 @@ from the runs named in the last column, whose records are in the design notes.
      - After extraction the CI run would take more than 30 minutes, and the model bench and
        its fault add runs at every corner.
      - high
-     - Fewer fingers, tied poly instead of dummy devices, width runs of two triggers, and a
-       2 ps breakpoint grid across each pulse with 20 ps steps between pulses. The model
-       bench runs the middle code only, with no trim search (about 2.6 CPU minutes a
-       corner), and its fault reruns only that bench.
+     - Fewer fingers, tied poly instead of dummy devices, width runs of two triggers, a
+       10 ps breakpoint grid over the first nanosecond after each edge with 50 ps steps
+       between pulses, and a trim search that starts from the code that the width law
+       predicts. The model bench runs the middle code only, with no trim search (about 2.6
+       CPU minutes a corner), and its fault reruns only that bench.
      - CI time in the README (27 min 17 s, 196 CPU minutes, with the model bench and its
-       fault), CPU times in the bench and model notes.
+       fault, before the grid and search changes), CPU times and the estimate after those
+       changes in the bench notes, CPU of the model bench in the model notes.
    * - N5
      - The trim range cannot hold the extracted corners.
      - medium
