@@ -6,12 +6,12 @@ vsup vext 0 {vdd}
 ibias vext IBIAS 20u
 vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
-.include benches/grid.inc
+.include benches/grid_10ps.inc
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(trigsrc) v(padp) v(padn)
-tran 2p 1305n 0 20p
+tran 2p 1305n 0 50p
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale

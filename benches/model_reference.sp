@@ -5,7 +5,7 @@ vsup vext 0 {vdd}
 ibias vext IBIAS 20u
 vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
-.include benches/grid.inc
+.include benches/grid_10ps.inc
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -108,6 +108,31 @@ defaults). The width runs of the trim search move alike (246.242 to 246.419 ps a
 worst mismatch shift at tt is 9.31 ps at sample 3 (after_mismatch_tt), as in the CI run of
 1a1fa0a.
 
+### The model bench's transistor run
+
+The model bench's transistor run (`benches/model_reference.sp`) and the transistor spectrum record
+(`benches/band.sp`) moved to the same 10 ps grid, the reference keeping 20 ps between pulses for
+the fit windows that reach 1.4 ns after each edge. The bench now also takes its band at the code
+whose model width is nearest 250 ps (model notes, Bandwidth), so its figures at tt before and after
+the grid change are from the same code.
+
+| figure | 2 ps grid (band_model2) | 10 ps grid (model_grid10) |
+|---|---|---|
+| transistor_width_ps | 246.23 | 246.41 |
+| width_ps (model) | 245.78 | 245.92 |
+| width_error_pct | 0.181 | 0.201 |
+| transistor_peak_mv | 213.40 | 213.25 |
+| peak_mv (model) | 218.21 | 218.17 |
+| bw10_ghz | 2.1719 | 2.1705 |
+| band_code | 4 | 4 |
+| fit errors | 2.9 to 18.6 mV rms, s2d 110.5 | 2.9 to 18.5 mV rms, s2d 110.3 |
+| user and sys of the bench | 3 min 14 s | 1 min 28 s |
+
+Both are `signoff sim signoff/falspur.toml model --corner tt --out build/NAME` on the tree of
+b6236e1, the second with only the grid line of the two decks changed, pinned to two cores of a
+shared 8-core machine. The widths move by 0.18 ps, under a tenth of the 2 ps resolution, and
+the band by 1.4 MHz.
+
 ## Trim search
 
 The trim law I = Iu (7 + code) scales every tail current (re-centring notes, Trim range), and the
