@@ -128,9 +128,10 @@ the grid change are from the same code.
 | fit errors | 2.9 to 18.6 mV rms, s2d 110.5 | 2.9 to 18.5 mV rms, s2d 110.3 |
 | user and sys of the bench | 3 min 14 s | 1 min 28 s |
 
-Both are `signoff sim signoff/falspur.toml model --corner tt --out build/NAME` on the tree of
-b6236e1, the second with only the grid line of the two decks changed, pinned to two cores of a
-shared 8-core machine. The widths move by 0.18 ps, under a tenth of the 2 ps resolution, and
+Both are `signoff sim signoff/falspur.toml model --corner tt --out build/NAME`, pinned to two
+cores of a shared 8-core machine: the first on the tree of b6236e1, the second on that of a8b4bd1
+(whose changes touch none of the model bench's decks) with only the grid line of the two decks
+changed. The widths move by 0.18 ps, under a tenth of the 2 ps resolution, and
 the band by 1.4 MHz.
 
 ## Trim search
