@@ -57,7 +57,7 @@ foreach level 0 1
   reset
   op
   let least = 1
-  foreach dev xin.xt xin.xt2 xs1.xt xs1.xm1 xs1.xm2 xs2.xt xs2.xm1 xs2.xm2 xs3.xt xs3.xm1 xs3.xm2 xs4.xt xs4.xm1 xs4.xm2 xs5.xt xs5.xm1 xs5.xm2 xrep1.xt xrep1.xm1 xnand.xt xnand.xm1 xnand.xm2 xnand.xm3 xnand.xm4 xbias.xtail xbias.xin1 xbias.xin2 xbias.xn4 xbias.xu14 xbias.xu2 xbias.xu4 xbias.xu8 xpre1.xt xpre1.xm1 xpre1.xm2 xpre2.xt xpre2.xm1 xpre2.xm2 xout.xt xout.xm1 xout.xm2
+  foreach dev xin.xt xin.xt2 xs1.xt xs1.xm1 xs1.xm2 xs2.xt xs2.xm1 xs2.xm2 xs3.xt xs3.xm1 xs3.xm2 xs4.xt xs4.xm1 xs4.xm2 xs5.xt xs5.xm1 xs5.xm2 xrep1.xt xrep1.xm1 xnand.xt xnand.xm1 xnand.xm2 xnand.xm3 xnand.xm4 xnand.xb xbias.xtail xbias.xin1 xbias.xin2 xbias.xn4 xbias.xu14 xbias.xu2 xbias.xu4 xbias.xu8 xpre1.xt xpre1.xm1 xpre1.xm2 xpre2.xt xpre2.xm1 xpre2.xm2 xout.xt xout.xm1 xout.xm2
     set name = n.{$dev}.nsg13_lv_nmos
     let ids = @{$name}[ids]
     let margin = @{$name}[vds] - @{$name}[vdss]

@@ -20,4 +20,10 @@ xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 * The NAND runs at the first driver buffer's current, so that Y sees a fan-out of one.
 xt CS VN VSS VSS sg13_lv_nmos w=112.5u l=1u ng=15
 
+* bleed on CU, 20 uA
+* With D low nothing draws current from CU, so it drifts up the longer the trigger idles, and the
+* lower pair must pull it down before Y can fall. A 6 um copy of the tail holds it one upper pair
+* VGS below L or LB whatever the trigger history, settles it within a nanosecond and costs 24 uW.
+xb CU VN VSS VSS sg13_lv_nmos w=6u l=1u ng=2
+
 .ends scl_nand

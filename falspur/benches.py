@@ -6,12 +6,13 @@ import numpy as np
 
 from . import waves
 from .errors import MeasureError
-from .pulses import (count_pulses, measure_pulse, peak_to_peak, rising_edges, spread,
+from .pulses import (WINDOW, count_pulses, measure_pulse, peak_to_peak, rising_edges, spread,
                      time_mean)
 
 TRAIN_EDGES = 16
 FINAL_SPAN = 100e-9
 SETTLE_BAND = 0.05
+BURST_LOOKBACK = 0.3e-9
 
 
 def _trigger_edges(path, t, trigger):
@@ -79,6 +80,41 @@ def width(path):
         ("peak_mv", float(np.mean([pulse.peak_mv for pulse in pulses]))),
         ("width_spread_ps", spread(widths)),
     ]
+
+
+def burst_pulses(path, pulses=None):
+    """Every pulse of a burst in trigger order, each from a baseline just before its own edge."""
+    data = waves.read(path, ["v(trigsrc)", "vdiff"])
+    t = data["time"]
+    edges = _trigger_edges(path, t, data["v(trigsrc)"])
+    if edges.size < 2:
+        raise MeasureError(f"{path}: {edges.size} rising trigger edges, a burst needs two or more")
+    if pulses is not None and edges.size != pulses:
+        raise MeasureError(f"{path}: {edges.size} rising trigger edges, expected {pulses}")
+
+    # The window must end before the next edge and the baseline must stay clear of the pulse
+    # before, so both shrink with the period, as in the model's rate record.
+    period = float(np.min(np.diff(edges)))
+    window = min(WINDOW, 0.75 * period)
+    lookback = min(BURST_LOOKBACK, 0.2 * period)
+    if t[-1] < edges[-1] + window:
+        raise MeasureError(f"{path}: trace ends before the last pulse window is complete")
+    return [measure_pulse(t, data["vdiff"], edge, window=window, lookback=lookback)
+            for edge in edges]
+
+
+def burst(path, pulses=None):
+    found = burst_pulses(path, pulses)
+    widths = [pulse.width_ps for pulse in found]
+    figures = [("pulses", len(found))]
+    figures += [(f"width_{index}_ps", width) for index, width in enumerate(widths, 1)]
+    figures += [(f"peak_{index}_mv", pulse.peak_mv) for index, pulse in enumerate(found, 1)]
+    figures += [
+        ("width_spread_ps", spread(widths)),
+        ("width_step_ps", widths[1] - widths[0]),
+        ("peak_spread_mv", spread([pulse.peak_mv for pulse in found])),
+    ]
+    return figures
 
 
 def startup(path):
@@ -178,6 +214,7 @@ BENCHES = {
     "train": train,
     "ripple": ripple,
     "width": width,
+    "burst": burst,
     "startup": startup,
     "loop": loop,
 }

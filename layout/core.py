@@ -456,11 +456,27 @@ def ties(canvas, bars, order, x, levels, rail):
         canvas.jog(xj, reach(canvas, bars[net], xj), levels[net], low="stack", high="stack" if rail else "via2")
 
 
-def draw_nand(canvas, parts, x, heights):
-    """The NAND as its upper pair (on L) and its lower pair (on D) side by side, loads above both."""
+def draw_bleed(canvas, device, x, drain_y, rail):
+    """The CU bleed between the two pairs: its drain down to the CU track at y = drain_y, its sources down
+    to the VSS rail and its gate bar above. Returns the row and the gate strap."""
+    drain, gate, source = device.nets[:3]
+    row = draw_row(canvas, "nmos", chain([Finger(drain, gate, source)] * device.ng), x, 0.0, device.finger,
+                   device.l)
+    strap = gate_bar(canvas, row, gate, 1)
+    straps(canvas, row, drain, drain_y - 0.105)
+    for box in row.of(drain):
+        canvas.via1(box.center().x, drain_y)
+    straps(canvas, row, source, rail)
+    return row, strap
+
+
+def draw_nand(canvas, parts, x, heights, rail):
+    """The NAND as its upper pair (on L) and its lower pair (on D) side by side, loads above both, and the
+    CU bleed between the pairs. The bleed's gate waits for VN at the returned point."""
     y, yb, cu = parts["xm1"].nets[0], parts["xm2"].nets[0], parts["xm1"].nets[2]
     upper, bars, tracks, source = pair(canvas, parts["xm1"], parts["xm2"], x, (yb, y))
-    xj = snap(upper.x1 + 0.9)
+    bleed, strap = draw_bleed(canvas, parts["xb"], snap(upper.x1 + 1.2), source.center().y, rail)
+    xj = snap(bleed.x1 + 0.9)
     lower, lower_bars, lower_tracks, lower_source = pair(canvas, parts["xm3"], parts["xm4"], xj + JOG, (yb, cu))
     # common node of the pairs
     canvas.box(METAL2, source.left, source.bottom, xj + 0.2, source.top)
@@ -475,7 +491,8 @@ def draw_nand(canvas, parts, x, heights):
     outputs = {y: riser(canvas, x + 0.25, tracks[y], load_tracks[y]),
                yb: riser(canvas, lower.x0 + 0.25, lower_tracks[yb], load_tracks[yb])}
     return Column(x0=x, right=right + 0.6, bars=bars, lower_bars=lower_bars, outputs=outputs,
-                  sources={parts["xm3"].nets[2]: lower_source})
+                  sources={parts["xm3"].nets[2]: lower_source},
+                  bleed_gate=(snap((bleed.x0 + bleed.x1) / 2), strap.center().y))
 
 
 # Tail row
@@ -649,7 +666,7 @@ def draw_core(layout):
         columns.append(column)
         x = column.right
     plain_x = columns[0].x0 - 1.65
-    nand_column = draw_nand(canvas, nand, x + 1.65, heights)
+    nand_column = draw_nand(canvas, nand, x + 1.65, heights, rail)
     before = columns[-1]
     link(canvas, before.tracks, nand_column.bars, before.order, x + 0.45)
     riser(canvas, x + 0.45 + JOG, before.tracks[before.order[1]], before.loads[before.order[1]])
@@ -713,6 +730,10 @@ def draw_core(layout):
         for y in (y_port - 0.6, y_port + 0.6):
             canvas.via2(x_vss, y)
     vn = canvas.hwire(METAL2, groups[1].x1, groups[1].x1 + 1.0, vn_y, WIRE)
+
+    # VN up to the NAND's bleed
+    x_bleed, y_bleed = nand_column.bleed_gate
+    canvas.jog(x_bleed, vn_y, y_bleed, high="stack")
 
     # rails
     vss = canvas.hwire(METAL1, x_vss - 0.2, x_end, rail, 1.0)

@@ -26,6 +26,12 @@ block is turned 180 degrees and placed under the tail row, with its ports facing
 at the left end of the line. In it the IBIAS mirror units form one row of two-unit fingers, spread
 so that every device's centroid falls at the row's centre, and the OTA input pair is a cross-quad.
 
+The NAND's CU bleed (two 3 um fingers of 1 um length) stands between the NAND's two pairs, where
+its drain reaches the CU track under the upper pair and its sources drop straight onto the VSS
+rail. It is not in the tail row, because the row's mirror plan allows one odd finger count and
+its fingers are all 7.5 um tall. VN comes up to its gate bar on a Metal3 line from the VN track
+under the tail row.
+
 Note that the CMOS inputs A and AB now run the length of the core under the tail row, which is
 the price of short D and DB wires, and that the outer gate bar of each pair is contacted only at
 the row ends (about 175 ohm end to end), which saves about 1 fF of poly on each output.
