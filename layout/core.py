@@ -702,8 +702,10 @@ def draw_core(layout):
     x_end = snap(max(x + 2.0, groups[-1].x1 + 2.0))
 
     # input lines under the tail row
+    # A VSS line runs between VNF and AB. Without it AB's edges coupled about 10 fF onto VNF over
+    # the core's length and raised VNF by 3 mV over a burst.
     inputs = (gate["xm4"].nets[1], gate["xm3"].nets[1])
-    levels = dict(zip(inputs, (vnf_y - 0.8, vnf_y - 1.4)))
+    levels = dict(zip(inputs, (vnf_y - 1.2, vnf_y - 1.8)))
     ties(canvas, columns[0].bars, inputs, plain_x + 0.45, levels, False)
     ties(canvas, shifted.bars, inputs, x + 0.45, levels, False)
     lines = {net: canvas.hwire(METAL2, plain_x + 0.25, x + 0.45 + JOG + 0.2, y) for net, y in levels.items()}
@@ -722,6 +724,8 @@ def draw_core(layout):
         canvas.hwire(METAL2, x_line - 0.2, 7.5, ports_y[net][0])
         canvas.jog(x_line, ports_y[net][0], y_to, high="stack" if net == "VDD" else "via2")
     canvas.hwire(METAL2, x_vnf - 0.2, groups[2].x1, vnf_y, WIRE)
+    canvas.hwire(METAL2, x_vss - 0.2, max(groups[2].x1, lines[inputs[0]].right), vnf_y - 0.6)
+    canvas.via2(x_vss, vnf_y - 0.6)
     # VN and VP on Metal2 between VSS lines, tied where they cross the VSS spine
     for net, x_line, y_to, x_to in (("VN", x_vn, vn_y, groups[1].x1 + 1.0), ("VP", x_vp, VP_Y, x_end)):
         y_port = ports_y[net][0]
