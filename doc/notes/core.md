@@ -65,6 +65,14 @@ bench. The OTA input pair then sat at the edge at ss_hot (-0.6 mV), and its PMOS
 doubled in width to lower their VSG. With 12 um stage pairs, stage 1 tail reached the edge at
 ss_hot (-0.08 mV), and every VN tail was widened by half (45/1 um a delay stage) to lower VDSAT.
 
+## NAND common source
+
+CU, the net between the NAND's two pairs, carried no current while D was low, so it drifted up
+between triggers and the first pulse after an idle gap started late. At tt and code 4 on the
+extracted core, the first pulse of a 499.2 MHz burst after 60 ns was 18.9 ps narrower than the
+second (burst bench on commit e5a7b5b). A 20 uA bleed from VN now holds CU, and the step is
+4.6 ps (commit b5a9783). The memory notes give the runs and what remains.
+
 ## Design review runs
 
 The input gate and NAND checks were run on the whole circuit for four triggers, with the fixture

@@ -9,8 +9,8 @@ the core alone and our own `layout_rules` row).
 ![Core layout](../figures/core_layout.png)
 
 The picture comes from `make layout-figure` (the GDS of `make layout`, drawn by `layout/figure.py`
-with the kit's layer colours). The core is 157.3 x 180.0 um (28,319 um2, `core.area_um2` of
-`signoff run signoff/core.toml`).
+with the kit's layer colours). The core is 157.3 x 180.4 um (28,382 um2, `core.area_um2` of
+`signoff run signoff/core.toml` on commit 9533353).
 
 ## Floorplan
 
@@ -35,6 +35,10 @@ under the tail row.
 Note that the CMOS inputs A and AB now run the length of the core under the tail row, which is
 the price of short D and DB wires, and that the outer gate bar of each pair is contacted only at
 the row ends (about 175 ohm end to end), which saves about 1 fF of poly on each output.
+
+VNF runs on Metal2 between the VN line's lower VSS shield and a VSS line of its own, which keeps
+AB away from it. Without that line AB coupled 9.9 fF onto VNF (0.16 fF with it), and VNF rose
+3 mV over a burst (memory notes).
 
 ## Wiring capacitance
 

@@ -11,3 +11,7 @@ The GDS cases of the layout rule tests are not stored here. `make_rules_cases.py
 
 The `merge_*.spice` files are small extracted netlists for `test_merge.py`: fingers to merge, the
 same with wire resistance, and a garbled one that must fail.
+
+`burst_no_vdiff.dat` and `burst_cut.dat` are written by `make_burst_cases.py`
+(`python3 tests/cases/make_burst_cases.py`): a two-pulse burst at 499.2 MHz without its pulse
+column, and the same cut at the top of its second pulse. Both must fail in `test_burst.py`.
