@@ -50,11 +50,32 @@ minutes, and the rate run at 10 MHz (405 ns at 2 ps steps) takes 31 CPU minutes.
 | spread | 21.67 | 26.50 | 6.97 | 10.25 | 6.71 | 10.04 |
 | second less first | 18.91 | | 4.59 | | 4.54 | |
 
+The 32-pulse burst on 9533353 (`python3 -m falspur.burst burst RUN 32` on the netlist of the
+8-pulse run, 11 CPU minutes) settles by the seventh pulse (271.73 ps) and ends at 271.69 ps, with
+the same spread of 6.71 ps.
+
 The bleed removes the slow first pulse rather than speeding up the later ones. Every pulse now
 starts as the later pulses did, so the width at code 4 rose by 7 ps in a burst and by 22 ps after
-a long idle. The trim takes that up: `signoff sim signoff/falspur.toml trim --corner tt` on
-9533353 selects code 5 with 250.7 ps and 233.5 mV (code 4 gives 264.96 ps), where the CI run of
-1a1fa0a selected code 4.
+a long idle. The trim takes that up, at the cost of its range (next section).
+
+## Trim after the bleed
+
+`signoff sim signoff/falspur.toml trim` at each corner on 9533353, against the codes of the CI run
+of 1a1fa0a:
+
+| corner | code, 1a1fa0a | code, 9533353 | width (ps) | peak (mV) | middle code width (ps) |
+|---|---|---|---|---|---|
+| tt | 4 | 5 | 250.70 | 233.5 | 264.96 |
+| ss_hot | 5 | 7 | 248.03 | 257.6 | 292.05 |
+| ff_cold | 2 | 3 | 251.47 | 197.3 | 237.34 |
+| ss_cold | 4 | 5 | 257.37 | 229.3 | 274.42 |
+
+The width row holds at every corner, but ss_hot now needs the last code, and its untrimmed width
+is 8 ps inside the 300 ps limit of the stretch row. The cause is the NAND's faster start, which
+the trim table was not centred for. The fix is to recentre the width at the middle code (a
+shorter line, or a larger unit current) so that ss_hot returns to code 5 or 6. It is not done
+here, and the item is on the pending list. The train, mismatch, ripple and model benches were
+not run on 9533353.
 
 ## Width against rate
 
