@@ -1,9 +1,4 @@
-"""Burst and rate runs on the transistors: benches/burst.sp and benches/rate.sp on a sign-off run's
-header and netlist.
-
-Under signoff (a command bench) the run's own header and netlist are used. Given a run folder,
-the decks run in a record folder beside it, so signoff's output is left as it was.
-"""
+"""Burst and rate runs on the transistors, on a sign-off run's header and netlist."""
 
 import math
 import os
@@ -28,6 +23,7 @@ class Setup:
 
 
 def record_setup(run_folder, name):
+    # The decks run in a folder of their own, so signoff's output is left as it was.
     run_folder = Path(run_folder).resolve()
     for needed in ("header.spice", "cells.spice"):
         if not (run_folder / needed).exists():

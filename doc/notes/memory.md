@@ -3,14 +3,14 @@
 A pulse should not depend on what the trigger did before its edge. On the extracted core at tt
 it did: after a long idle gap the first pulse of a 499.2 MHz burst was 19 ps narrower than the
 second, and most of that came from the NAND. The net between the NAND's two pairs (CU, the upper
-pair's common source) carries no current while D is low, so it drifts up between triggers, and at
-the next rising edge the lower pair must first pull it down before Y can fall. The NAND now has a
+pair's common source) carried no current while D was low, so it drifted up between triggers, and
+at the next rising edge the lower pair had to pull it down before Y could fall. The NAND now has a
 bleed (`xb` in `cells/scl_nand.sp`, 6/1 um in two fingers, about 20 uA from VN) that holds CU one
 upper-pair VGS below L or LB whatever the trigger history. What is left of the burst's spread is
 almost all the port's AC coupling, which the model shares.
 
 Every run below is at tt (1.2 V, 27 C) and the middle code 4, on the extracted s2d, core and
-driver, unless a row says otherwise.
+driver, unless the text says otherwise.
 
 ## Burst bench
 
