@@ -14,3 +14,7 @@ same with wire resistance, and a garbled one that must fail.
 
 `rusage.log` holds the lines that ngspice's `rusage all` printed after a width run on the
 extracted blocks at tt, and `rusage_no_rejected.log` the same without its rejected count.
+
+`burst_no_vdiff.dat` and `burst_cut.dat` are written by `make_burst_cases.py`
+(`python3 tests/cases/make_burst_cases.py`): a two-pulse burst at 499.2 MHz without its pulse
+column, and the same cut at the top of its second pulse. Both must fail in `test_burst.py`.
