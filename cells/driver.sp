@@ -1,4 +1,4 @@
-* Output driver: SCL pre-stages and a 6.5 mA pair into the AC-coupled pads
+* Output driver: SCL pre-stages and a 5.5 mA pair into the AC-coupled pads
 .include driver_pre1.sp
 .include driver_pre2.sp
 .include driver_out.sp

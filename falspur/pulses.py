@@ -12,6 +12,17 @@ MINIMUM = 0.075
 NEAR_PEAK = 0.95
 
 
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+
+
+@dataclass(frozen=True)
+class Edges:
+    rise_ps: float
+    fall_ps: float
+    swing_mv: float
+
+
 @dataclass(frozen=True)
 class Pulse:
     width_ps: float
@@ -121,6 +132,95 @@ def measure_pulse(t, v, t_edge, window=WINDOW, lookback=LOOKBACK, minimum=MINIMU
         peak_time=float(peak_time),
         delay_ps=float((peak_time - t_edge) * 1e12),
     )
+
+
+def _checked(t, v, where):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"{where}: time and trace differ in shape ({t.shape}, {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{where}: trace holds values that are not numbers")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{where}: time does not increase")
+    return t, v
+
+
+def pulse_edges(t, v, t_edge, window=WINDOW, lookback=LOOKBACK, minimum=MINIMUM):
+    """10-90% rise and fall of the positive pulse that follows a trigger edge.
+
+    Both edges are taken between the baseline before the edge and the pulse's peak."""
+    where = f"edge at {t_edge * 1e9:.4f} ns"
+    t, v = _checked(t, v, where)
+    if t_edge - lookback < t[0]:
+        raise MeasureError(f"{where}: less than {lookback * 1e9:g} ns of trace before it")
+    before = (t >= t_edge - lookback) & (t <= t_edge)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"{where}: too few samples for a baseline")
+    baseline = np.median(v[before])
+
+    inside = (t >= t_edge) & (t <= t_edge + window)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{where}: too few samples in the pulse window")
+    t, d = t[inside], v[inside] - baseline
+    top = int(np.argmax(d))
+    if d[top] < minimum:
+        raise MeasureError(
+            f"{where}: no pulse (largest rise {d[top] * 1e3:.1f} mV, needs {minimum * 1e3:g} mV)")
+    # The largest sample, not the parabola, which overshoots a flat top.
+    peak = d[top]
+    low, high = EDGE_LOW * peak, EDGE_HIGH * peak
+
+    # leading edge, the last passes upward before the peak
+    below_high = np.flatnonzero(d[:top] < high)
+    below_low = np.flatnonzero(d[:top] < low)
+    if below_low.size == 0:
+        raise MeasureError(f"{where}: window starts above {EDGE_LOW:.0%} of the peak")
+    start = _crossing(t, d, below_low[-1], low)
+    end = _crossing(t, d, below_high[-1], high)
+
+    # trailing edge, the first passes downward after the peak
+    under_high = np.flatnonzero(d[top:] < high)
+    under_low = np.flatnonzero(d[top:] < low)
+    if under_low.size == 0:
+        raise MeasureError(f"{where}: pulse does not fall to {EDGE_LOW:.0%} of its peak inside the window")
+    leave = _crossing(t, d, top + under_high[0] - 1, high)
+    finish = _crossing(t, d, top + under_low[0] - 1, low)
+
+    return Edges(rise_ps=float((end - start) * 1e12), fall_ps=float((finish - leave) * 1e12),
+                 swing_mv=float(peak * 1e3))
+
+
+def step_edge(t, v, t_edge, window=WINDOW, lookback=LOOKBACK, minimum=MINIMUM):
+    """10-90% time of the single step, up or down, that follows a trigger edge.
+
+    The levels are the median of the lookback before the edge and of the last tenth of the window."""
+    where = f"edge at {t_edge * 1e9:.4f} ns"
+    t, v = _checked(t, v, where)
+    if t_edge - lookback < t[0] or t_edge + window > t[-1]:
+        raise MeasureError(f"{where}: trace does not cover {lookback * 1e9:g} ns before and "
+                           f"{window * 1e9:g} ns after it")
+    before = v[(t >= t_edge - lookback) & (t <= t_edge)]
+    after = v[(t >= t_edge + 0.9 * window) & (t <= t_edge + window)]
+    if before.size < 2 or after.size < 2:
+        raise MeasureError(f"{where}: too few samples for the levels")
+    first, last = np.median(before), np.median(after)
+    step = last - first
+    if abs(step) < minimum:
+        raise MeasureError(f"{where}: no step ({step * 1e3:.1f} mV, needs {minimum * 1e3:g} mV)")
+
+    inside = (t >= t_edge) & (t <= t_edge + window)
+    t, d = t[inside], (v[inside] - first) / step
+    above_high = np.flatnonzero(d >= EDGE_HIGH)
+    end_index = above_high[0] - 1
+    if end_index < 0:
+        raise MeasureError(f"{where}: already past {EDGE_HIGH:.0%} at the edge")
+    below_low = np.flatnonzero(d[:end_index + 1] < EDGE_LOW)
+    if below_low.size == 0:
+        raise MeasureError(f"{where}: window starts past {EDGE_LOW:.0%} of the step")
+    start = _crossing(t, d, below_low[-1], EDGE_LOW)
+    end = _crossing(t, d, end_index, EDGE_HIGH)
+    return float((end - start) * 1e12)
 
 
 def spread(values):

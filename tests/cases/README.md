@@ -11,3 +11,6 @@ The GDS cases of the layout rule tests are not stored here. `make_rules_cases.py
 
 The `merge_*.spice` files are small extracted netlists for `test_merge.py`: fingers to merge, the
 same with wire resistance, and a garbled one that must fail.
+
+`edge_trapezoid.dat` is a written trapezoid in the wrdata layout for `test_edges.py`: 300 mV on a
+20 mV baseline, ramps of 125 ps up and 200 ps down (100 and 160 ps from 10 to 90%).
