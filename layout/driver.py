@@ -1,5 +1,7 @@
 """Falspur driver layout: kit PCells placed one at a time and wired by hand, written to build/gds/driver.gds."""
 
+import math
+
 import core
 from core import (GAP, JOG, METAL1, METAL2, METAL3, ROOT, SHIELD_LOW, TAIL_PITCH, VP_Y, WIRE, Canvas,
                   Finger, Heights, abba, chain, db, draw_column, draw_row, drain_tracks, dummies, gate_bar, link,
@@ -31,8 +33,10 @@ RSIL_GAP = 0.4              # each rsil from the centre line, for EXTBlock spaci
 MIM_GAP = 2.0               # MIM to MIM in a column, so the top plates can be bridged
 BRIDGE = 20.0               # TopMetal1 bridge and pad tab width, under the 30 um slit limit
 RISE = 26.0                 # length of the via field where DP and DN rise to Metal5
-PRE_TRACK = 0.5             # pre-stage output and source tracks, for up to 1 mA on Metal2
-PARALLEL = 3                # risers and source jogs per pre-stage net, so that no via2 cut passes 0.4 mA
+PRE_TRACK = 1.0             # pre-stage output and source tracks, for up to 2 mA on Metal2
+PARALLEL = 3                # least risers and source jogs per pre-stage net
+VIA_MAX = 0.4e-3            # a via2 cut
+UNIT_MAX = 32e-6            # a VN tail unit at code 7
 STRAP = 0.77                # output drain straps between the row and the buses, two Via2 across
 FEED = 2.0                  # VDD feed line to the pre-stages
 
@@ -242,12 +246,17 @@ def spread(left, right, taken, count=PARALLEL - 1):
     return places
 
 
-def extra_risers(canvas, column, taken):
+def jog_count(stage):
+    """Risers and source jogs for a pre-stage, so that no via2 cut carries more than VIA_MAX of its tail."""
+    return max(PARALLEL, math.ceil(stage["xt"].ng * UNIT_MAX / VIA_MAX))
+
+
+def extra_risers(canvas, column, taken, count):
     """More risers for each output of a column, each within the span that its pair and load tracks share."""
     for net in column.order:
         low, high = column.tracks[net], column.loads[net]
         left, right = max(low.left, high.left) + 0.3, min(low.right, high.right) - 0.3
-        for x in spread(left, right, taken):
+        for x in spread(left, right, taken, count - 1):
             riser(canvas, x, low, high)
 
 
@@ -293,8 +302,8 @@ def pre_stages(canvas, pre1, pre2, x):
                last.order[1]: riser(canvas, last.row.x1 - 0.25, last.tracks[last.order[1]],
                                     last.loads[last.order[1]])}
     taken = [first.x0 + 0.25] + [box.center().x for box in outputs.values()]
-    for column in columns:
-        extra_risers(canvas, column, taken)
+    for p, column in zip(parts, columns):
+        extra_risers(canvas, column, taken, jog_count(p))
 
     # tails under the rail
     top = snap(rail - 0.8)
@@ -311,7 +320,7 @@ def pre_stages(canvas, pre1, pre2, x):
         canvas.box(METAL2, min(track.left, xd - 0.2), track.bottom, max(track.right, xd + 0.2), track.top)
         canvas.jog(xd, column.source.center().y, track.center().y)
         left, right = max(track.left, column.source.left) + 0.5, min(track.right, column.source.right) - 0.5
-        for xj in spread(left, right, [xd]):
+        for xj in spread(left, right, [xd], jog_count(p) - 1):
             canvas.jog(xj, column.source.center().y, track.center().y)
         rows.append(row)
         tx = row.x1 + 3.4
