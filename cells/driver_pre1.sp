@@ -2,10 +2,12 @@
 .subckt driver_pre1 INP INN OUTP OUTN VP VN VDD VSS
 
 * switching pair
-* 20 um, so that Y carries no more than before. The larger swing buys gain to sharpen the slow Y
-* edge, and 375 mV leaves the pair over 30 mV of VDS above VDSAT at ss, 85 C and code 7.
-xm1 OUTN INP CS VSS sg13_lv_nmos w=20u l=0.13u ng=10
-xm2 OUTP INN CS VSS sg13_lv_nmos w=20u l=0.13u ng=10
+* 12 um, so that Y carries no more than before: at 500 uA and 375 mV a 20 um pair loaded Y with
+* 27 fF idle and 37 fF balanced, against 19 and 33 fF for the old stage, and 12 um gives 19 and 22 fF.
+* The larger swing buys gain to sharpen the slow Y edge, and 375 mV leaves the pair over 30 mV of
+* VDS above VDSAT at ss, 85 C and code 7.
+xm1 OUTN INP CS VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm2 OUTP INN CS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 
 * loads, triode PMOS on VP beside a fixed rppd
 * 2.0 times the delay stage load: 2.5 times its current at 0.8 times its resistance for 375 mV.

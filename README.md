@@ -13,7 +13,7 @@ rppd beside it.
 TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)-------------------+ lower pair
                        |                                            |
                        +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
-                                                                                             375 uA, 900 uA buffers, 6.5 mA pair,
+                                                                                             500 uA, 1.5 mA buffers, 5.5 mA pair,
                                                                                              rsil pull-ups, cap_cmim coupling
 IBIAS 20 uA --[replica_bias]--VN (tails), VNF (input gate), VP (loads), IDRV (driver)
 TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA

@@ -21,10 +21,13 @@ of PMOS loads and each pair of rppd loads is an ABBA row with tied poly stripes 
 each tail is one row under a VSS rail with its ptap. The first pre-stage loads have four fingers a
 side instead of five, so that they interleave as A B B A.
 
-The output stage is centred on the driver's middle line. Its tail is one row of 121 fingers of
-5 um with the IDRV diode as the 61st finger, because the diode and the tail must share one
+The output stage is centred on the driver's middle line. Its tail is one row of 111 fingers of
+5 um with the IDRV diode as the 56th finger, because the diode and the tail must share one
 finger width: 24 fingers of 25 um would carry 8.8 mA from the same diode instead of 5.9 mA
-(operating point at tt, 50 uA into the diode). The output pair is one ABBA row of 48 fingers.
+(operating point at tt, 50 uA into the diode). The output pair is one ABBA row of 64 fingers of
+2.5 um. The middle of that row must hold DN drains only across the DN pull-up's via field (0.2 to
+5.8 um right of the middle line), which 32 fingers a side give and 16 or 20 do not (driver edge
+notes, Failures met).
 Above it the DN and DP buses (Metal3 with Metal4 along their length, 3.5 um) rise through via
 fields into the Metal5 bottom plates of two columns of three MIMs, mirrored about the middle line.
 The top plates sit on the pads, as the schematic's first terminal, and are joined on TopMetal1.
@@ -55,14 +58,22 @@ are those of ff_cold (6.9 mA in the output stage at the 6 mA tail of the drawing
 |---|---|---|---|
 | VDD bar over the pull-ups | Metal2, 3 and 4, 2 um each | 12 mA | 6.9 mA |
 | DP and DN buses | Metal3 and Metal4, 3.5 um | 14 mA | 6.9 mA |
-| pair drain straps in the row | Metal2, 0.29 um | 0.6 mA | 0.58 mA |
+| pair drain straps in the row | Metal2, 0.29 um | 0.6 mA | 0.40 mA (5.5 mA tail, 16 straps a side) |
 | tail drain bus (CS) | Metal3, 4 um | 8 mA | 6.9 mA |
 | output VSS rail | Metal1, 2 and 3, 2.4 um | 12 mA | 8.4 mA |
-| pre-stage tracks | Metal2, 0.5 um | 1.0 mA | 0.9 mA (second pre-stage) |
-| pre-stage VDD and VSS rails | Metal1 and Metal2 | 2.3 mA | about 1.5 mA |
+| pre-stage tracks | Metal2, 0.62 um | 1.24 mA | 1.5 mA (second pre-stage, middle code) |
+| pre-stage VDD and VSS rails | Metal1 and Metal2 | 2.3 mA | 2.0 mA (middle code) |
 
 The core's column helpers take a track width for this, whose default keeps the core's own
 drawing unchanged (an XOR of every layer of the core before and after is empty).
+
+The resized driver (driver edge notes) puts 1.5 mA into the second pre-stage. Its tracks are
+0.62 um, the widest that keeps the wide-metal spacing (M2.e, 0.24 um) to the load VDD rail, so
+they hold 1.24 mA and not the 1.5 mA of the middle code (1.9 mA at code 7). Each pre-stage has one
+riser and one source jog per 0.4 mA of its tail at code 7 (25 uA a VN unit times 14/11, rounded
+up to 32 uA), with at least two: two for the first pre-stage and five for the second. The
+current-density rows above the pair straps were taken at 6 mA, and those of the pre-stages are
+the cells' currents at the middle code.
 
 ## Extracted driver
 
@@ -143,7 +154,9 @@ adds the six corners to `signoff/falspur.toml`):
 
 The current-density table above was taken at 6 mA. At 6.5 mA the in-row drain straps carry
 0.63 mA at ff_cold, over the 0.6 mA that the kit gives for narrow lines at 105 C, and 0.51 mA at
-ss_hot. The limit is an electromigration limit, which the hot corners set.
+ss_hot. The limit is an electromigration limit, which the hot corners set. The resized driver's
+5.5 mA pair spreads its drains over 16 straps a side, 0.40 mA each at ff_cold (6.36 mA, driver
+bench of `signoff run signoff/driver.toml` on commit e85ee19).
 
 ## s2d
 
@@ -184,3 +197,6 @@ mirrored about the middle so that A and AB see the same wire (2.85 fF and 2.63 f
   ring), and the PMOS loads have their ntap strip along the VDD rail only. LU.b holds everywhere.
 - The core's own columns keep single-cut risers and resistor ties, whose currents (200 uA a
   stage) are within the limits.
+- The second pre-stage's output and source tracks hold 1.24 mA against its 1.5 mA at the middle
+  code, and the pre-stage VDD and VSS rails hold 2.3 mA against 2.0 mA (2.6 mA at code 7). A
+  wider track needs the load VDD rail moved, which the core's column helpers place.
