@@ -9,8 +9,8 @@ xm1 DP INP CS VSS sg13_lv_nmos w=80u l=0.13u ng=32
 xm2 DN INN CS VSS sg13_lv_nmos w=80u l=0.13u ng=32
 
 * tail mirror, 110 fingers of the IDRV diode, 5.5 mA
-* A fully switched pair turns 5.5 mA into over 210 mV at every corner, so the 1 mA below the old
-* 6.5 mA goes to the pre-stages.
+* A fully switched pair turns 5.5 mA into about 200 mV or more at every corner, so the 1 mA below
+* the old 6.5 mA goes to the pre-stages.
 * The tail fingers must stay 5 um like the diode's: 24 fingers of 25 um give 8.8 mA, not 5.9 mA.
 xd IDRV IDRV VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1
 xt CS IDRV VSS VSS sg13_lv_nmos w=550u l=0.5u ng=110

@@ -2,7 +2,8 @@
 .subckt driver_pre2 INP INN OUTP OUTN VP VN VDD VSS
 
 * switching pair
-* 32 um, a fan-out of 1.6 on the first pre-stage, whose B1 node sets the trailing edge.
+* 32 um, two thirds of the old pair, because B1 sets the trailing edge. The current density is near
+* the first pre-stage's, at 2.7 times its width and 3 times its current.
 xm1 OUTN INP CS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 xm2 OUTP INN CS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 

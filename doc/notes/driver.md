@@ -14,7 +14,7 @@ run covers the driver as it is now, through the trim, train and ripple benches.
 The pre-stages then ran at 375 and 900 uA (2.5 and 6 VN diodes) with an rppd beside each PMOS load,
 and the output tail was 6.5 mA (re-centring notes, Driver amplitude, and the driver layout notes,
 Peak with the drawn driver). They have since been resized for sharper edges: 500 uA at 375 mV and
-1.5 mA at 400 mV, an 80 um output pair and a 5.5 mA tail (driver edge notes). The size table below
+1.5 mA at 400 mV, a 12 um first pair, an 80 um output pair and a 5.5 mA tail (driver edge notes). The size table below
 is kept as the record of these runs, and the cells give every size with its reason. The driver is drawn by `layout/driver.py` and split into the leaves
 `driver_pre1`, `driver_pre2` and `driver_out`, whose devices the headroom bench probes.
 

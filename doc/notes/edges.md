@@ -50,29 +50,46 @@ coupling, which the port does not show, so the port row is the one that counts.
 
 We worked slowest node first, on a scratch copy of the driver bench with the schematic driver,
 the drawn drains' 208 fF and the pre-stage wiring added, and then on the drawn driver. B2 holds the
-most capacitance, nearly all of it the 120 um output pair, so the pair was made narrower and B2's
+most capacitance, most of it the 120 um output pair, so the pair was made narrower and B2's
 swing larger, so that the narrower pair still switches fully. A pair that switches fully gives
 I x 25 ohm on each side, and the 6.5 mA tail had given only 213 mV of a possible 338 mV at tt. The
 tail was therefore cut to 5.5 mA and the current moved into the pre-stages. A larger swing in each
 pre-stage raised its gain, so that each stage limits and switches on the middle of the edge it
-receives. The pre-stage swings stop where the headroom bench does (Failures met).
+receives. The pre-stage swings stop where the headroom deck allows (Failures met).
 
 | part | before | after | reason |
 |---|---|---|---|
-| first pre-stage pair | 20/0.13 um, ng=10 | unchanged | Y carries no more gate than before |
+| first pre-stage pair | 20/0.13 um, ng=10 | 12/0.13 um, ng=6 | Y carries no more capacitance than before |
 | first pre-stage current, swing | 375 uA, 300 mV | 500 uA, 375 mV | gain to sharpen the Y edge, headroom limit at ss_hot |
 | first pre-stage loads | 12.4/0.26 um ng=4, rppd 2.5/17 um | 13.2/0.26 um ng=4, rppd 2.66/17 um | 2.0 times the delay stage load |
-| second pre-stage pair | 48/0.13 um, ng=24 | 32/0.13 um, ng=16 | fan-out 1.6 on B1 |
+| second pre-stage pair | 48/0.13 um, ng=24 | 32/0.13 um, ng=16 | less load on B1, the slowest fall |
 | second pre-stage current, swing | 900 uA, 300 mV | 1.5 mA, 400 mV | drives B2 and switches the output pair fully |
 | second pre-stage loads | 29.7/0.26 um ng=12, rppd 6/17 um | 37.2/0.26 um ng=12, rppd 7.48/17 um | 5.6 times the delay stage load |
 | output pair | 120/0.13 um, ng=24 | 80/0.13 um, ng=32 | two thirds of the B2 load, 2.5 um fingers for the layout |
-| output tail | 130 x 5/0.5 um, 6.5 mA | 110 x 5/0.5 um, 5.5 mA | peak above 200 mV at every locked corner |
+| output tail | 130 x 5/0.5 um, 6.5 mA | 110 x 5/0.5 um, 5.5 mA | peak near 200 mV at every locked corner, 1 mA for the pre-stages |
 
-With an ideal Y of 100 ps edges the resized driver gives port edges near 110 ps in the scratch
-bench, and with 150 ps edges near 130 ps, so the 120 ps at tt also needs the faster Y that the NAND
-is to get.
+The scratch bench is not kept in the repository. In it, an ideal Y of 100 ps edges gave port
+edges of 112 and 103 ps through an earlier candidate (pre-stages of 750 uA and 1.5 mA at 300 mV, a 32 um second
+pair and this output stage), and Y edges of 150 ps gave 133 and 124 ps, so the 120 ps at tt also
+needs the faster Y that the NAND is to get. These sizes were not run with an ideal Y.
 
-## Node table after
+The first pre-stage pair stayed at 20 um at first, and the runs of commit e85ee19 below have it so.
+At 500 uA and 375 mV that pair loads Y more than the old stage did, because its conducting device
+carries more current and its gain multiplies its gate-drain capacitance. A scratch AC deck (not kept) of
+the two pre-stages alone (tt, middle code, 1 GHz, differential drive on Y) reads the capacitance that Y
+sees at three input levels:
+
+| first pre-stage | Y idle (fF) | Y balanced (fF) | Y in the pulse (fF) |
+|---|---|---|---|
+| before, 20 um, 375 uA, 300 mV | 19.4 | 33.5 | 26.2 |
+| 20 um, 500 uA, 375 mV | 26.6 | 37.4 | 26.9 |
+| 14 um, 500 uA, 375 mV | 20.8 | 26.2 | 20.0 |
+| 12 um, 500 uA, 375 mV (commit 819b79f) | 18.5 | 22.4 | 17.7 |
+
+Only 12 um stays at or below the old load at every level, so the pair is now 12 um. It costs about
+6 ps on each port edge at tt (Final cells).
+
+## Node table after, 20 um first pair
 
 From `signoff sim signoff/falspur.toml model --corner tt` on commit e85ee19, read with
 `python3 -m falspur.edges build/final/model_tt/spec/model/tt D=300 L=200 Y=375 B1=500 B2=1500`.
@@ -132,24 +149,63 @@ deck at tt on the schematic leaves of e5a7b5b. Before, the trim bench selected c
 ss_hot, 2 at ff_cold and 4 at ss_cold, and the widths after trim spanned 246.2 to 253.8 ps. The
 blank cells before were not run on this tree and are not in the CI run's tables.
 
-POWER_PLACEHOLDER
+The whole circuit takes 11.7 mW at tt (`signoff sim signoff/falspur.toml train --corner tt` on
+commit e85ee19, code 2, 16 pulses, 1.9 mV on the supply) against 13.0 mW before (CI run of
+1a1fa0a, code 4). The driver alone draws 7.67 mA from the supply against 8.09 mA before (scratch
+driver bench at tt, middle code), and the rest of the drop is the lower trimmed code, which
+lowers every VN tail of the core and the pre-stages.
 
 The driver bench of `signoff run signoff/driver.toml` gives 241.8, 239.7, 219.4 and 206.1 mV at
 tt, ss_hot, ff_cold and ss_cold, and that run ends `SIGNOFF PASS` (DRC, LVS, extraction, our
 own layout rules and the driver's peak row).
 
+## Final cells
+
+Commit 819b79f differs from e85ee19 in the first pre-stage pair alone (12 um for 20 um), which
+changes no current. These runs were made on it before the end of the work, and the other corners
+of the model, trim and headroom benches were not run again:
+
+| figure | corner | 819b79f | e85ee19 | run |
+|---|---|---|---|---|
+| port rise, fall (10-90%) | tt | 131, 136 ps | 124, 131 ps | model |
+| Y rise, fall (10-90%) | tt | 204, 244 ps | 205, 270 ps | model |
+| -10 dB band of 64 model pulses | tt | 2.55 GHz | 2.63 GHz | model |
+| transistor width at the middle code | tt | 226.7 ps | 220.2 ps | model |
+| width after trim (code) | ff_cold | 250.7 ps (1) | 244.6 ps (1) | trim |
+| width at the middle code | ff_cold | 206.4 ps | 200.1 ps | trim |
+| peak after trim | ff_cold | 196.9 mV | 199.1 mV | trim |
+
+The node table of 819b79f at tt (`python3 -m falspur.edges build/final2/model_tt/spec/model/tt
+D=300 L=200 Y=375 B1=500 B2=1500`):
+
+| node | swing (mV) | I (uA) | R (ohm) | rise (ps) | fall (ps) | C (fF) |
+|---|---|---|---|---|---|---|
+| D | 321 | 300 | 1071 | 247 | | 105 |
+| L | 293 | 200 | 1464 | 382 | | 119 |
+| Y | 264 | 375 | 704 | 204 | 244 | 132 to 158 |
+| B1 | 359 | 500 | 717 | 192 | 307 | 122 to 195 |
+| B2 (output pair gate) | 441 | 1500 | 294 | 185 | 273 | 286 to 423 |
+| DP, DN | 276 (DC) | 5500 | | 137 | 315 | |
+| port | | | | 131 | 136 | |
+
+The headroom deck with the 12 um pair, run on the schematic leaves in the scratch bench, keeps the
+least margin at 50.4 mV at tt and 29.8 mV at ss_hot (the NAND's), with the second pre-stage's tail
+next at 33.8 mV at ss_hot. `signoff run signoff/driver.toml` on
+819b79f ends `SIGNOFF PASS`, with driver-alone peaks of 239.9, 239.0, 216.7 and 205.7 mV at tt,
+ss_hot, ff_cold and ss_cold. The commits after 819b79f change only comments and notes.
+
 ## What is met and what is not
 
-Met: the peak above 170 mV at every locked corner (199.1 mV at ff_cold), the trimmed width
-within 250 +- 30 ps with codes 1 to 4, the headroom row (50.4 mV at tt, 29.8 mV at ss_hot, the
-NAND's tail in both), the first pre-stage pair unchanged at 20 um, and the driver's own sign-off.
-The port edges are 117 to 121 ps at ff_cold and 109 to 111 ps at ss_cold.
+Met, on the final cells where they were run and on e85ee19 otherwise: the peak above 170 mV at
+every locked corner (196.9 mV at ff_cold), the trimmed width within 250 +- 30 ps with codes 1 to 4,
+the headroom row (50.4 mV at tt, 29.8 mV at ss_hot, the NAND's tail in both), power at 11.7 mW,
+the load on Y no larger than before (12 um first pair), and the driver's own sign-off.
 
-Not met: the port edges at tt (124 and 131 ps against 120 ps) and the fall at ss_hot (138 ps
-against 135 ps). Both follow the NAND's output, whose 10-90% fall is 270 ps at tt and 311 ps at
-ss_hot. The first pre-stage cannot limit more without a wider pair, which would load Y, or a larger
-swing, which its headroom does not allow. The ff_cold trim now sits at code 1, one code from the
-end of the range, and the width at its middle code is 200.1 ps against the 200 ps stretch bound.
+Not met: the port edges at tt (131 and 136 ps on the final cells against 120 ps) and at ss_hot
+(132 and 138 ps on e85ee19 against 135 ps, so more on the final cells). Both follow the NAND's
+output, whose 10-90% fall is 244 ps at tt and 311 ps at ss_hot (e85ee19). The first pre-stage
+cannot limit more without a wider pair, which would load Y, or a larger swing, which its headroom
+does not allow. The ff_cold trim sits at code 1, one code from the end of the range.
 
 ## Failures met
 
@@ -170,6 +226,9 @@ end of the range, and the width at its middle code is 200.1 ps against the 200 p
   passed Y nearly linearly and kept the half-peak width, while the limiting driver switches at the
   crossing, which Y passes later on the leading edge and earlier on the trailing one. The trim
   takes this out with lower codes. A Y that reaches its full swing would give the width back.
+- The first pre-stage kept its 20 um pair at 500 uA and 375 mV, and an AC deck at the end showed
+  that Y then saw 26.6 fF idle and 37.4 fF balanced, against 19.4 and 33.5 fF before. The pair
+  is now 12 um (Resized driver), at a cost of about 6 ps on each port edge at tt.
 - The first sizing runs used the driver bench, whose NAND ends the pulse on the trigger's falling
   edge and not on L. Its trailing edges were 60 to 70 ps faster than in the whole circuit, where L
   takes 382 ps. Later scratch runs kept the whole delay line.
