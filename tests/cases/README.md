@@ -18,3 +18,6 @@ extracted blocks at tt, and `rusage_no_rejected.log` the same without its reject
 `burst_no_vdiff.dat` and `burst_cut.dat` are written by `make_burst_cases.py`
 (`python3 tests/cases/make_burst_cases.py`): a two-pulse burst at 499.2 MHz without its pulse
 column, and the same cut at the top of its second pulse. Both must fail in `test_burst.py`.
+
+`edge_trapezoid.dat` is a written trapezoid in the wrdata layout for `test_edges.py`: 300 mV on a
+20 mV baseline, ramps of 125 ps up and 200 ps down (100 and 160 ps from 10 to 90%).
