@@ -3,7 +3,7 @@
 * body by the model bench.
 .include benches/port.inc
 vsupply VDD 0 {supply}
-vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+vtrig trigsrc 0 pulse(0 {vdd} {first} 100p 100p {period/2-100p} {period})
 rtrig trigsrc TRIG 50
 
 * input path
@@ -24,7 +24,7 @@ nnand L LB D DB YB Y nand_block
 * driver into the coupling capacitors
 ndriver Y YB DP DN VDD driver_block
 
-.tran 1p {5n + triggers * period} 0 {step}
+.tran 1p {first + triggers * period} 0 {step}
 .control
 set num_threads=1
 pre_osdi s2d.osdi

@@ -6,8 +6,8 @@ import numpy as np
 
 from . import waves
 from .errors import MeasureError
-from .pulses import (WINDOW, count_pulses, measure_pulse, peak_to_peak, rising_edges, spread,
-                     time_mean)
+from .pulses import (WINDOW, count_pulses, measure_pulse, peak_to_peak, pulse_edges,
+                     rising_edges, spread, time_mean)
 
 TRAIN_EDGES = 16
 FINAL_SPAN = 100e-9
@@ -75,10 +75,13 @@ def width(path):
         raise MeasureError(f"{path}: needs at least two rising trigger edges")
     pulses = [measure_pulse(t, data["vdiff"], edge) for edge in edges]
     widths = [pulse.width_ps for pulse in pulses]
+    found = [pulse_edges(t, data["vdiff"], edge) for edge in edges]
     return [
         ("width_ps", float(np.mean(widths))),
         ("peak_mv", float(np.mean([pulse.peak_mv for pulse in pulses]))),
         ("width_spread_ps", spread(widths)),
+        ("rise_ps", float(np.mean([edge.rise_ps for edge in found]))),
+        ("fall_ps", float(np.mean([edge.fall_ps for edge in found]))),
     ]
 
 

@@ -16,6 +16,11 @@ BURST_MHZ = 499.2
 PULSES = 8
 RATES_MHZ = (10, 50, 200, 499.2)
 SETTLE = 40e-9
+GRID_STEP = 10e-12
+# 45 ps, not 50, so that no breakpoint of the grid falls within 5 ps of a corner of the trigger,
+# where ngspice would print two timepoints a fraction of a femtosecond apart as one time
+GRID_BEFORE = 45e-12
+GRID_AFTER = 950e-12
 
 
 class Setup:
@@ -37,11 +42,45 @@ def record_setup(run_folder, name):
     return setup
 
 
-def run_burst(setup, pulses=PULSES, code=runner.MIDDLE_CODE, rate=BURST_MHZ, idle=IDLE, tag=None):
-    extra = f".param idle={idle:.6g} period={1e-6 / rate:.6g} pulses={pulses}"
-    path = runner.simulate(setup, "benches/burst.sp", "burst.dat", code,
+def grid_lines(idle, period, pulses, step=GRID_STEP):
+    """Breakpoints every step from GRID_BEFORE ahead of each edge of a burst to GRID_AFTER after
+    it, or to the next window, as benches/grid_10ps.inc gives the 50 MHz decks."""
+    if period <= GRID_BEFORE + 2 * step:
+        raise MeasureError(f"a period of {period * 1e12:.0f} ps leaves no room for the grid")
+    span = min(GRID_AFTER, period - GRID_BEFORE - step)
+    count = int(span / step + GRID_BEFORE / step)
+    times = [0]
+    for index in range(pulses):
+        start = round((idle + index * period - GRID_BEFORE) * 1e15)
+        times += [start + round(point * step * 1e15) for point in range(count + 1)]
+    points = [f"{time}f 0" for time in times]
+    lines = ["vgrid grid 0 pwl("]
+    lines += ["+ " + " ".join(points[index:index + 10]) for index in range(0, len(points), 10)]
+    return "\n".join(lines + ["+ )", "rgrid grid 0 1meg"])
+
+
+def burst_trace(setup, pulses=PULSES, code=runner.MIDDLE_CODE, rate=BURST_MHZ, idle=IDLE,
+                tag=None):
+    period = 1e-6 / rate
+    extra = "\n".join([f".param idle={idle:.6g} period={period:.6g} pulses={pulses}",
+                       grid_lines(idle, period, pulses)])
+    return runner.simulate(setup, "benches/burst.sp", "burst.dat", code,
                            tag or f"burst{pulses}_code{code}", extra=extra)
-    return benches.burst(path, pulses)
+
+
+def run_burst(setup, pulses=PULSES, code=runner.MIDDLE_CODE, rate=BURST_MHZ, idle=IDLE, tag=None):
+    return benches.burst(burst_trace(setup, pulses, code, rate, idle, tag), pulses)
+
+
+def memory(transistor_widths, model_widths):
+    """Largest less smallest of the transistors' width less the model's, pulse by pulse.
+
+    The model has the port's coupling and no other memory, so what moves here is the circuit's own."""
+    if len(transistor_widths) != len(model_widths) or len(model_widths) < 2:
+        raise MeasureError(f"{len(transistor_widths)} transistor and {len(model_widths)} model "
+                           "pulses; a burst needs the same two or more of each")
+    differences = [ours - model for ours, model in zip(transistor_widths, model_widths)]
+    return max(differences) - min(differences)
 
 
 def rate_job(job):

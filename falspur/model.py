@@ -30,6 +30,7 @@ LINEAR_FLOOR = 1e-4
 
 # model runs
 PERIOD = 20e-9
+FIRST_EDGE = 5e-9
 TRIGGERS = 65
 MODEL_STEP = 5e-12
 SPECTRUM_PULSES = 64
@@ -567,11 +568,12 @@ def card_text(cards):
     return "\n".join(lines)
 
 
-def model_trace(setup, blocks, code, tag, period=PERIOD, triggers=TRIGGERS, step=MODEL_STEP):
+def model_trace(setup, blocks, code, tag, period=PERIOD, triggers=TRIGGERS, step=MODEL_STEP,
+                first=FIRST_EDGE):
     """Run the model deck with the block text (supply, cards, coupling) and return its trace."""
     compile_modules(setup.folder)
-    extra = "\n".join([f".param period={period:.6g} triggers={triggers} step={step:.6g}",
-                       blocks])
+    extra = "\n".join([f".param period={period:.6g} triggers={triggers} step={step:.6g} "
+                       f"first={first:.6g}", blocks])
     return runner.simulate(setup, "benches/model.sp", "model.dat", code, tag, extra=extra)
 
 
@@ -706,7 +708,30 @@ def band_at_trim(setup, found, coupling):
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     band = bandwidth(data["time"], data["vdiff"], PERIOD)
     (setup.folder / BAND_CODE).write_text(f"{chosen}\n")
-    return band, chosen, widths[chosen]
+    return band, chosen, widths[chosen], blocks
+
+
+def burst_figures(setup, blocks, code):
+    """A burst after an idle gap on the transistors and on the model at one code.
+
+    The model keeps the port's coupling and no other memory, so the spread of the transistors'
+    width less the model's, pulse by pulse, is the memory inside the circuit."""
+    from . import benches, burst
+
+    transistors = benches.burst_pulses(burst.burst_trace(setup, code=code, tag="burst"),
+                                       burst.PULSES)
+    path = model_trace(setup, blocks, code, "burst_model", period=1e-6 / burst.BURST_MHZ,
+                       triggers=burst.PULSES, first=burst.IDLE)
+    modelled = benches.burst_pulses(path, burst.PULSES)
+    widths = [pulse.width_ps for pulse in transistors]
+    model_widths = [pulse.width_ps for pulse in modelled]
+    return [
+        ("burst_memory_ps", burst.memory(widths, model_widths)),
+        ("burst_spread_ps", max(widths) - min(widths)),
+        ("burst_model_spread_ps", max(model_widths) - min(model_widths)),
+        ("burst_first_ps", widths[0]),
+        ("burst_last_ps", widths[-1]),
+    ]
 
 
 def run(setup):
@@ -716,7 +741,8 @@ def run(setup):
     path = model_trace(setup, blocks, runner.MIDDLE_CODE, "model")
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     modelled = pulse_figures(path, data, _edges(path, data))
-    band, band_code, band_width = band_at_trim(setup, found, coupling)
+    band, band_code, band_width, band_blocks = band_at_trim(setup, found, coupling)
+    burst = burst_figures(setup, band_blocks, band_code)
 
     # blocks and fit errors, for the records that rerun the model
     fits = [f"* {label}: {rms * 1e3:.2f} mV rms" for label, rms in found["fits"].items()]
@@ -728,6 +754,7 @@ def run(setup):
     return figures((found["width_ps"], found["peak_mv"]), modelled, band) + [
         ("band_code", band_code),
         ("band_width_ps", band_width),
+        *burst,
         ("stage_swing_mv", float(np.mean([found["levels"][label] for label in stages])) * 1e3),
         ("stage_tau_ps", float(np.mean([found["cards"][label][1]["pole_tau_s"]
                                         for label in stages])) * 1e12),

@@ -152,6 +152,9 @@ def trim(setup):
         ("code", best),
         ("peak_mv", measured[best]["peak_mv"]),
         ("width_mid_ps", measured[MIDDLE_CODE]["width_ps"]),
+        ("port_rise_ps", measured[best]["rise_ps"]),
+        ("port_fall_ps", measured[best]["fall_ps"]),
+        ("port_edge_ps", max(measured[best]["rise_ps"], measured[best]["fall_ps"])),
     ]
 
 

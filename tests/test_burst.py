@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from falspur import benches
+from falspur import benches, burst
 from falspur.errors import MeasureError
 
 PERIOD = 1 / 499.2e6
@@ -81,3 +81,36 @@ def test_cut_inside_a_row(tmp_path, cases):
     path.write_text(text[:-20])
     with pytest.raises(MeasureError, match="values"):
         benches.burst(path)
+
+
+def test_memory_is_the_spread_of_the_difference_pulse_by_pulse():
+    # the port's pedestal widens both alike, and the circuit adds 3 ps to the first pulse only
+    model_widths = [245.0, 249.0, 250.5, 251.0]
+    widths = [model_widths[0] - 3.0] + [width + 1.0 for width in model_widths[1:]]
+    assert burst.memory(widths, model_widths) == pytest.approx(4.0)
+    assert burst.memory(model_widths, widths) == pytest.approx(4.0)
+    assert burst.memory(model_widths, model_widths) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("widths, model_widths", [([250.0, 251.0], [250.0]), ([250.0], [250.0])])
+def test_memory_needs_matching_bursts(widths, model_widths):
+    with pytest.raises(MeasureError):
+        burst.memory(widths, model_widths)
+
+
+def test_grid_covers_each_pulse_and_leaves_the_gaps():
+    text = burst.grid_lines(60e-9, 1e-6 / 499.2, 3)
+    times = [float(word[:-1]) * 1e-15 for word in text.split()
+             if word.endswith("f") and word[:-1].isdigit()]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert times[1] == pytest.approx(60e-9 - 45e-12)
+    steps = np.diff(times[1:])
+    assert np.min(steps) == pytest.approx(10e-12, rel=1e-6)
+    # one gap a pulse, between the windows
+    assert np.sum(steps > 20e-12) == 2
+    assert times[-1] < 60e-9 + 2 * 1e-6 / 499.2 + 1e-9
+
+
+def test_grid_needs_room_between_edges():
+    with pytest.raises(MeasureError):
+        burst.grid_lines(60e-9, 60e-12, 3)

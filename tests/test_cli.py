@@ -106,8 +106,12 @@ def test_width(tmp_path, capsys, synth):
     del columns["v(vdd)"], columns["pext"]
     path = synth.write_dat(tmp_path / "width.dat", columns)
     result = measured(capsys, "width", str(path))
-    assert list(result) == ["width_ps", "peak_mv", "width_spread_ps"]
+    assert list(result) == ["width_ps", "peak_mv", "width_spread_ps", "rise_ps", "fall_ps"]
     assert result["width_ps"] == pytest.approx(251.33, abs=1)
+
+    # 10-90% of a Gaussian is 1.687 sigma, 0.7164 of its width at half peak, on both edges
+    assert result["rise_ps"] == pytest.approx(0.7164 * 251.33, abs=1)
+    assert result["fall_ps"] == pytest.approx(0.7164 * 251.33, abs=1)
     assert result["width_spread_ps"] == pytest.approx(4, abs=0.5)
     assert result["peak_mv"] == pytest.approx(200, rel=0.01)
 

@@ -63,3 +63,17 @@ def test_progress_is_silent_without_a_file(monkeypatch, tmp_path):
     monkeypatch.delenv("FALSPUR_PROGRESS", raising=False)
     runner.progress("nothing")
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("rise, fall", [(118.0, 131.0), (131.0, 118.0)])
+def test_trim_gives_the_slower_port_edge_of_the_chosen_code(monkeypatch, tmp_path, rise, fall):
+    measured = {4: {"width_ps": 262.0, "peak_mv": 210.0, "rise_ps": 150.0, "fall_ps": 160.0},
+                5: {"width_ps": 249.0, "peak_mv": 205.0, "rise_ps": rise, "fall_ps": fall}}
+    monkeypatch.setattr(runner, "search", lambda setup: (5, measured))
+    figures = dict(runner.trim(FakeSetup(tmp_path)))
+    assert figures["code"] == 5
+    assert figures["width_ps"] == pytest.approx(249.0)
+    assert figures["width_mid_ps"] == pytest.approx(262.0)
+    assert figures["port_rise_ps"] == pytest.approx(rise)
+    assert figures["port_fall_ps"] == pytest.approx(fall)
+    assert figures["port_edge_ps"] == pytest.approx(131.0)
