@@ -4,7 +4,7 @@ CONFIG := signoff/falspur.toml
 TRAIN := build/signoff/falspur.sim.train/spec/train/tt
 
 .PHONY: all setup run test pytest signoff model model-records mismatch100 mismatch-blocks levels startup \
-	layout layout-figure clean jitter pulse-corners width-temperature band-record
+	layout layout-figure clean jitter pulse-corners width-temperature band-record rate-record
 
 all: run
 
@@ -44,8 +44,8 @@ model: setup
 # Longer runs, recorded under doc/notes
 
 # Model records: width against trim code at the four corners (the model fitted at each code
-# and corner, beside the transistors of the same run), width against trigger rate (with one
-# rate on the extracted transistors) and the spectrum, from the model bench's runs.
+# and corner, beside the transistors of the same run) and the spectrum, from the model bench's
+# runs.
 MODEL_RUNS := build/records/model/spec/model
 JOBS ?= 4
 model-records: setup
@@ -53,7 +53,6 @@ model-records: setup
 	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold,ss_cold -j 4 --out build/records/model
 	FALSPUR_JOBS=$(JOBS) $(PYTHON) -m falspur.model codes doc/figures/width_code.png \
 		$(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_hot $(MODEL_RUNS)/ff_cold $(MODEL_RUNS)/ss_cold
-	$(PYTHON) -m falspur.model rates doc/figures/width_rate.png $(MODEL_RUNS)/tt
 	$(PYTHON) -m falspur.model spectrum doc/figures/spectrum_tt.png $(MODEL_RUNS)/tt
 
 # The -10 dB band of 64 transistor pulses at tt, at the code where the model bench took its own
@@ -62,6 +61,16 @@ BAND_RUN := build/records/band/spec/model/tt
 band-record: setup layout model
 	signoff sim $(CONFIG) model --corner tt --out build/records/band
 	$(PYTHON) -m falspur.model band $(BAND_RUN)
+
+# Width against trigger rate (10, 50, 200 and 499.2 MHz) and over a 32-pulse burst at 499.2 MHz
+# after 60 ns idle, at every corner, transistors beside the model at the code where the model
+# bench took its band
+RATE_RUNS := build/records/rate/spec/model
+rate-record: setup layout model
+	rm -rf build/records/rate
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold,ss_cold -j 4 --out build/records/rate
+	FALSPUR_JOBS=$(JOBS) $(PYTHON) -m falspur.burst record doc/figures/width_rate.png \
+		$(RATE_RUNS)/tt $(RATE_RUNS)/ss_hot $(RATE_RUNS)/ff_cold $(RATE_RUNS)/ss_cold
 
 mismatch100: setup
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100

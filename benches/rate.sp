@@ -1,11 +1,12 @@
 * Falspur transistors at a trigger rate of {period}: a train at one code for the rate record
+* The breakpoint grid over each pulse is written ahead of this body (falspur.burst).
 .include benches/fixture.inc
 
 vsup vext 0 {vdd}
 ibias vext IBIAS 20u
 vtrig trigsrc 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 
-.tran 2p {5n + triggers * period} 0 2p
+.tran 2p {5n + triggers * period} 0 50p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

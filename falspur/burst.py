@@ -17,6 +17,8 @@ PULSES = 8
 RATES_MHZ = (10, 50, 200, 499.2)
 SETTLE = 40e-9
 GRID_STEP = 10e-12
+FIRST_EDGE = 5e-9
+RECORD_PULSES = 32
 # 45 ps, not 50, so that no breakpoint of the grid falls within 5 ps of a corner of the trigger,
 # where ngspice would print two timepoints a fraction of a femtosecond apart as one time
 GRID_BEFORE = 45e-12
@@ -89,7 +91,8 @@ def rate_job(job):
     period = 1e-6 / rate
     settle = math.ceil(SETTLE / period)
     path = runner.simulate(setup, "benches/rate.sp", "rate.dat", code, f"rate{rate:g}_code{code}",
-                           extra=f".param period={period:.6g} triggers={settle + 3}")
+                           extra=f".param period={period:.6g} triggers={settle + 3}\n"
+                           + grid_lines(FIRST_EDGE, period, settle + 3))
     return trace_pulses(path, period, skip=settle)
 
 
@@ -108,7 +111,85 @@ def run_rates(setup, rates=RATES_MHZ, code=runner.MIDDLE_CODE, jobs=1):
         return dict(zip(rates, pool.map(rate_job, work)))
 
 
-USAGE = ("usage: python3 -m falspur.burst [burst RUN [PULSES] | rates RUN [MHZ ...]]; "
+def own_folder(setup, name):
+    """A copy of the setup in a subfolder, since ngspice's output file is renamed after each run."""
+    own = Setup()
+    own.__dict__.update(setup.__dict__)
+    own.folder = setup.folder / name
+    own.folder.mkdir(exist_ok=True)
+    (own.folder / ".spiceinit").write_text((setup.folder / ".spiceinit").read_text())
+    return own
+
+
+def record_job(job):
+    """One rate, or the long burst, on the transistors and on the model at the band code."""
+    from . import model
+
+    run_folder, item = job
+    code = model.read_band_code(run_folder)
+    supply, cards, coupling = model.read_blocks(Path(run_folder) / model.BAND_BLOCKS)
+    blocks = model.block_text(cards, coupling, supply)
+    setup = own_folder(record_setup(run_folder, "record"), str(item))
+    if item == "burst":
+        transistors = benches.burst_pulses(
+            burst_trace(setup, RECORD_PULSES, code, tag="transistors"), RECORD_PULSES)
+        path = model.model_trace(setup, blocks, code, "model", period=1e-6 / BURST_MHZ,
+                                 triggers=RECORD_PULSES, first=IDLE)
+        modelled = benches.burst_pulses(path, RECORD_PULSES)
+        return ([pulse.width_ps for pulse in transistors],
+                [pulse.width_ps for pulse in modelled])
+    period = 1e-6 / item
+    settle = math.ceil(SETTLE / period)
+    path = runner.simulate(setup, "benches/rate.sp", "rate.dat", code, "transistors",
+                           extra=f".param period={period:.6g} triggers={settle + 3}\n"
+                           + grid_lines(FIRST_EDGE, period, settle + 3))
+    path_model = model.model_trace(setup, blocks, code, "model", period=period,
+                                   triggers=settle + 3)
+    return trace_pulses(path, period, skip=settle), trace_pulses(path_model, period, skip=settle)
+
+
+def record(run_folders, rates=RATES_MHZ, jobs=1):
+    """Width against rate and over a long burst, transistors beside the model, at each corner.
+
+    Returns {corner: {"code": code, "rates": {rate: (transistors, model)}, "burst": (widths,
+    model widths)}}, where each rate's entries are (width, peak)."""
+    from . import model
+
+    work = [(folder, item) for folder in run_folders for item in (*rates, "burst")]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(record_job, work))
+    table = {}
+    for (folder, item), result in zip(work, results):
+        entry = table.setdefault(Path(folder).name, {"code": model.read_band_code(folder),
+                                                     "rates": {}})
+        if item == "burst":
+            entry["burst"] = result
+        else:
+            entry["rates"][item] = result
+    return table
+
+
+def record_text(table):
+    lines = ["| corner | code | rate (MHz) | transistors (ps) | model (ps) | transistors less model "
+             "(ps) |", "|---|---|---|---|---|---|"]
+    for corner, entry in table.items():
+        for rate, ((width, _), (model_width, _)) in entry["rates"].items():
+            lines.append(f"| {corner} | {entry['code']} | {rate:g} | {width:.2f} | "
+                         f"{model_width:.2f} | {width - model_width:+.2f} |")
+    lines += ["", f"| corner | burst of {RECORD_PULSES} at {BURST_MHZ:g} MHz after {IDLE * 1e9:g} ns "
+              "| transistors, first to last (ps) | transistors less model, least to most (ps) "
+              "| memory (ps) |", "|---|---|---|---|---|"]
+    for corner, entry in table.items():
+        widths, model_widths = entry["burst"]
+        differences = [ours - theirs for ours, theirs in zip(widths, model_widths)]
+        lines.append(f"| {corner} | code {entry['code']} | {widths[0]:.2f} to {widths[-1]:.2f} | "
+                     f"{min(differences):+.2f} to {max(differences):+.2f} | "
+                     f"{memory(widths, model_widths):.2f} |")
+    return "\n".join(lines)
+
+
+USAGE = ("usage: python3 -m falspur.burst [burst RUN [PULSES] | rates RUN [MHZ ...] | "
+         "record OUT.png RUN...]; "
          "with no arguments, the burst on signoff's run")
 
 
@@ -128,6 +209,13 @@ def main(argv=None):
             figures = []
             for rate, (width, peak) in table.items():
                 figures += [(f"width_{rate:g}mhz_ps", width), (f"peak_{rate:g}mhz_mv", peak)]
+        elif args[0] == "record" and len(args) >= 3:
+            from .plot import plot_rate_record
+
+            table = record(args[2:], jobs=int(os.environ.get("FALSPUR_JOBS", 1)))
+            print(record_text(table))
+            plot_rate_record(table, args[1])
+            return 0
         else:
             print("error: " + USAGE, file=sys.stderr)
             return 1

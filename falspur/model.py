@@ -47,6 +47,7 @@ PULSE_MINIMUM = 0.02
 WIDTH_MINIMUM = 0.075
 BLOCKS = "model_blocks.spice"
 BAND_CODE = "band_code.txt"
+BAND_BLOCKS = "band_blocks.spice"
 BAND_TRANSISTOR_TRIGGERS = 65
 RECORDS = ROOT / "build" / "records" / "work"
 
@@ -708,6 +709,8 @@ def band_at_trim(setup, found, coupling):
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     band = bandwidth(data["time"], data["vdiff"], PERIOD)
     (setup.folder / BAND_CODE).write_text(f"{chosen}\n")
+    (setup.folder / BAND_BLOCKS).write_text(f"* Model blocks at code {chosen}, written by the model "
+                                            f"bench\n{blocks}\n")
     return band, chosen, widths[chosen], blocks
 
 
@@ -764,8 +767,6 @@ def run(setup):
 
 # Records from the model, outside CI
 
-RATES_MHZ = (1, 2, 5, 10, 20, 50, 100, 200, 300, 400, 499.2)
-CHECKED_RATE_MHZ = 499.2
 
 
 def read_blocks(path):
@@ -855,31 +856,6 @@ def record_codes(run_folders, jobs=1):
     return table
 
 
-def record_rates(run_folder, rates=RATES_MHZ):
-    """Model width and peak against trigger rate, with enough periods for the coupling to settle."""
-    supply, cards, coupling = read_blocks(Path(run_folder) / BLOCKS)
-    setup = record_setup(run_folder, "rates")
-    blocks = block_text(cards, coupling, supply)
-    table = {}
-    for rate in rates:
-        period = 1e-6 / rate
-        settle = int(np.ceil(40e-9 / period))
-        path = model_trace(setup, blocks, runner.MIDDLE_CODE, f"rate{rate:g}", period=period,
-                           triggers=settle + 3)
-        table[rate] = trace_pulses(path, period, skip=settle)
-    return table
-
-
-def check_rate(run_folder, rate=CHECKED_RATE_MHZ, triggers=24):
-    """Transistor width at one rate, on the run's extracted netlist, at the middle code."""
-    setup = record_setup(run_folder, "rates")
-    period = 1e-6 / rate
-    path = runner.simulate(setup, "benches/rate.sp", "rate.dat", runner.MIDDLE_CODE,
-                           f"transistors{rate:g}",
-                           extra=f".param period={period:.6g} triggers={triggers}")
-    return trace_pulses(path, period, skip=triggers - 4)
-
-
 def read_band_code(run_folder):
     path = Path(run_folder) / BAND_CODE
     if not path.exists():
@@ -909,7 +885,7 @@ def _table(rows, header):
 
 
 USAGE = ("usage: python3 -m falspur.model compile FOLDER | codes OUT.png RUN... | "
-         "rates OUT.png RUN | spectrum OUT.png RUN | band RUN")
+         "spectrum OUT.png RUN | band RUN")
 
 
 def main(argv=None):
@@ -928,18 +904,6 @@ def main(argv=None):
             print(_table(rows, ["code"] + [f"{corner}: transistors, model (ps)"
                                            for corner in corners]))
             plot.plot_codes(table, args[1])
-        elif len(args) == 3 and args[0] == "rates":
-            table = record_rates(args[2])
-            reference = Path(args[2]) / "reference_reference.dat"
-            data = waves.read(reference, ["v(trigsrc)", "vdiff"])
-            checks = {1e-6 / PERIOD: pulse_figures(reference, data, _edges(reference, data)),
-                      CHECKED_RATE_MHZ: check_rate(args[2])}
-            rows = [[f"{rate:g}", f"{width:.1f}", f"{peak:.1f}",
-                     f"{checks[rate][0]:.1f}" if rate in checks else ""]
-                    for rate, (width, peak) in table.items()]
-            print(_table(rows, ["rate (MHz)", "model width (ps)", "model peak (mV)",
-                                "transistor width (ps)"]))
-            plot.plot_rates(table, checks, args[1])
         elif len(args) == 3 and args[0] == "spectrum":
             path = Path(args[2]) / "model_band.dat"
             data = waves.read(path, ["vdiff"])

@@ -79,20 +79,21 @@ def plot_codes(table, target):
     plt.close(figure)
 
 
-def plot_rates(table, checks, target):
-    """Model width against trigger rate, with the transistor checks as points."""
-    rates = sorted(table)
-    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    axis.semilogx(rates, [table[rate][0] for rate in rates], marker="o", markersize=3,
-                  label="model, tt, code 4")
-    for rate, (width, _) in checks.items():
-        axis.semilogx([rate], [width], marker="s", color="tab:red", linestyle="none")
-    if checks:
-        axis.lines[-1].set_label("extracted transistors")
+def plot_rate_record(table, target):
+    """Width against trigger rate at each corner, transistors as points beside the model."""
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for index, (corner, entry) in enumerate(table.items()):
+        color = f"C{index}"
+        rates = sorted(entry["rates"])
+        axis.semilogx(rates, [entry["rates"][rate][1][0] for rate in rates], color=color,
+                      linewidth=1, label=f"{corner}, code {entry['code']}, model")
+        axis.semilogx(rates, [entry["rates"][rate][0][0] for rate in rates], color=color,
+                      marker="s", markersize=4, linestyle="none")
     axis.set_xlabel("trigger rate (MHz)")
     axis.set_ylabel("width (ps)")
+    axis.set_title("lines: model, squares: extracted transistors", fontsize=9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)

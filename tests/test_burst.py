@@ -114,3 +114,14 @@ def test_grid_covers_each_pulse_and_leaves_the_gaps():
 def test_grid_needs_room_between_edges():
     with pytest.raises(MeasureError):
         burst.grid_lines(60e-9, 60e-12, 3)
+
+
+def test_record_text_gives_each_difference_and_the_burst_memory():
+    table = {"tt": {"code": 4, "rates": {10.0: ((250.5, 230.0), (250.0, 231.0)),
+                                         499.2: ((255.0, 240.0), (253.5, 239.0))},
+                    "burst": ([250.0, 254.0, 255.0], [251.0, 253.0, 254.5])}}
+    text = burst.record_text(table)
+    assert "| tt | 4 | 10 | 250.50 | 250.00 | +0.50 |" in text
+    assert "| tt | 4 | 499.2 | 255.00 | 253.50 | +1.50 |" in text
+    # differences -1.0, +1.0, +0.5
+    assert "| -1.00 to +1.00 | 2.00 |" in text
