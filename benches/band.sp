@@ -15,6 +15,8 @@ tran 2p 1305n 0 50p
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale
-option numdgt=7
+* Ten digits, since steps taken just after a breakpoint late in a long run differ in the
+* eighth digit of their time.
+option numdgt=10
 wrdata band.dat v(trigsrc) vdiff
 .endc

@@ -18,6 +18,8 @@ run
 let vdiff = v(padp) - v(padn)
 set wr_vecnames
 set wr_singlescale
-option numdgt=7
+* Ten digits, since steps taken just after a breakpoint late in a long run differ in the
+* eighth digit of their time.
+option numdgt=10
 wrdata burst.dat v(trigsrc) vdiff
 .endc

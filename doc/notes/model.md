@@ -153,6 +153,30 @@ affected, and the datasheet gives the trigger rate limit with this figure.
 
 ![Width against trigger rate](../figures/width_rate.png)
 
+## Kit warnings
+
+Most runs print "V(i2,c) voltage is greater than specified by vmax" for a few rppd loads (in
+the model bench's transistor run at tt, two loads of the core). In the kit's `r3_cmc` source the
+parameter vmax (default 9.9e9 V, which the rppd card leaves as it is) appears in two `$warning`
+conditions and in no equation, and every warning in the logs we read comes before "Initial
+Transient Solution", that is from an iterate of the operating point. One scratch run settled it:
+the tt reference run of the model bench (`benches/model_reference.sp` on the header and netlist of
+`build/band_model`, tree of b6236e1) with `vmax=1e30` added to a copy of the rppd card printed no
+warning and gave traces identical to the last bit on all 32 saved nets. The warning moves no
+figure, and nothing in the design causes it.
+
+## The s2d's linear range
+
+The s2d's static fit left its linear range on the lower bound (half the 2 mV sweep step),
+because the cross-coupled pair makes the step sharper than any sweep resolves. The linear range is
+now fitted together with the pole on the transistor run's edges, with swing, pass gain, threshold
+and offset still from the static sweep. At tt (model bench, tree of b6236e1) it settles at
+150.5 mV with the pole at 110.4 ps, far from its 0.1 mV floor, and no figure moved: width error
+0.181%, peak error 2.25%, band 2.1719 GHz, against 0.181%, 2.26% and 2.1719 GHz before. The fit
+still misses the s2d's output by 110.5 mV rms of its 1.2 V swing. That error is in the form, not
+in a bound: A - AB regenerates rail to rail faster than one pole allows after its crossing. The
+fit weights the zero crossings, which carry the timing, as it does for every block.
+
 ## Failures on the way
 
 1. The first fit (waveform least squares only, one pole a block) read 10.8% at tt. The NAND fit
