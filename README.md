@@ -83,13 +83,15 @@ figures equal the CI run's.
 |---|---|
 | `make layout` | draws the core, the s2d and the driver into `build/gds` (never committed), extracts the driver and merges its fingers into `build/merged/driver.spice` |
 | `make test` | draws the blocks, runs the measurement tests (pytest), prints `signoff/pending`, then runs `signoff run` on `signoff/core.toml`, `s2d.toml`, `driver.toml` and `falspur.toml` |
-| `make run` | simulates the whole circuit at tt (18 trigger periods at the trimmed code) and writes `doc/figures/pulse_tt.png` |
+| `make run` | draws the blocks and builds the model if needed, then simulates the whole circuit at tt (the trim search, then 18 trigger periods at the code found), printing a line with the elapsed time as each width run and the train start and end, and writes `doc/figures/pulse_tt.png` |
 | `make layout-figure` | writes `doc/figures/core_layout.png` and `driver_layout.png` from the GDS |
 | `make mismatch100` | the mismatch bench for 100 seeds at tt, on the extracted core |
 | `make mismatch-blocks` | the width sigma with one block's mismatch on at a time, 20 seeds each, on the schematic |
 | `make levels`, `make startup` | the levels bench for 20 seeds, and start-up at ss_cold with a plot of VP |
 | `make model` | builds the Verilog-A blocks with OpenVAF into `build/model` |
-| `make model-records` | the model bench at the four corners, then the model's width against trim code and trigger rate (with one rate on the extracted transistors) and its spectrum, with plots |
+| `make model-records` | the model bench at the four corners, then the model's width against trim code beside the transistors, and its spectrum at tt, with plots |
+| `make band-record` | the model bench at tt, then the -10 dB band of 64 transistor pulses at the model's band code beside the model's |
+| `make rate-record` | the model bench at the four corners, then the width at 10, 50, 200 and 499.2 MHz and over 32 pulses at 499.2 MHz after 60 ns idle, transistors beside the model, with `doc/figures/width_rate.png` |
 | `make pulse-corners`, `make width-temperature` | the trimmed pulse at the four corners, and the untrimmed width from -40 to 85 C, on the extracted core, with plots |
 | `make jitter` | the timing jitter estimate of the delay line from `.noise`, with the check that the poly resistors make noise |
 
