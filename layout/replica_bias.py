@@ -609,38 +609,20 @@ def resistor_row(canvas, device, x0, bottom):
 
 # Caps
 
-def place_caps(canvas, caps, limit, rails):
-    """Shelves of caps from the bottom of the block up, each filled west to east up to limit.
+# Lower-left corner of each MIM. The IBIAS unit row, the switches, the OTA cross-quad and the VN diode
+# are kept clear of every MIM, and the VP cap covers the NMOS mirror and every PMOS row whole. A plate
+# edge across a matched row stresses its units unequally, which common centroid does not cancel.
+CAP_CORNERS = {"xcvp": (1.1, 66.3), "xcvn": (76.3, 80.3), "xcsref": (36.1, 27.8), "xcvnf": (66.3, 27.8)}
 
-    Caps with their bottom plate on VSS come first, over the NMOS rows, and those on VDD above them, over the
-    PMOS rows. A cap lower than its shelf slides to where it covers the most rails of its bottom-plate net.
-    """
-    if any(device.nets[1] not in ("VSS", "VDD") for device in caps):
-        raise ValueError("every cap needs its bottom plate on VSS or VDD")
-    shelves = []
-    for supply in ("VSS", "VDD"):
-        shelf = None
-        for device in sorted((d for d in caps if d.nets[1] == supply), key=lambda d: -d.l):
-            cell = canvas.pcell("cmim", {"w": um(device.w), "l": um(device.l)})
-            plate = cell.bbox_per_layer(canvas.layout.layer(*METAL5))
-            size = (plate.width() * canvas.dbu, plate.height() * canvas.dbu)
-            if shelf is None or shelf["x"] + size[0] > limit:
-                shelf = {"x": 0.5, "parts": []}
-                shelves.append(shelf)
-            shelf["parts"].append((device, cell, shelf["x"], size))
-            shelf["x"] += size[0] + CAP_GAP
+
+def place_caps(canvas, caps):
     placed = []
-    y = 0.5
-    for shelf in shelves:
-        band = max(height for _, _, _, (_, height) in shelf["parts"])
-        for device, cell, x, (width, height) in shelf["parts"]:
-            centres = [(y1 + y2) / 2 for net, y1, y2 in rails if net == device.nets[1]]
-            offsets = [0.5 * k for k in range(int((band - height) / 0.5) + 1)]
-            best = max(offsets, key=lambda o: sum(y + o + 0.8 <= c <= y + o + height - 0.8 for c in centres))
-            part = canvas.insert(cell, x + 0.6, y + best + 0.6)
-            placed.append({"device": device, "plate": canvas.shapes(part, METAL5)[0],
-                           "top": canvas.shapes(part, TOPMETAL1)[0]})
-        y += band + CAP_GAP
+    for device in caps:
+        if device.name not in CAP_CORNERS:
+            raise ValueError(f"{device.name}: no place for the cap")
+        part = canvas.place("cmim", {"w": um(device.w), "l": um(device.l)}, *CAP_CORNERS[device.name])
+        placed.append({"device": device, "plate": canvas.shapes(part, METAL5)[0],
+                       "top": canvas.shapes(part, TOPMETAL1)[0]})
     return placed
 
 
@@ -737,9 +719,8 @@ def connect_bottom(canvas, cap, rows, buses, spines, channel, avoid):
         raise ValueError(f"{cap['device'].name}: no {net} rail or track under the cap")
 
 
-def draw_caps(canvas, caps, rows, spines, channel):
+def draw_caps(canvas, placed, rows, spines, channel):
     rails = [row.rail for row in rows if row.rail]
-    placed = place_caps(canvas, caps, channel - CAP_GAP, rails)
     buses = [bus for row in rows for bus in row.buses]
     used = [(x, -1e9, 1e9) for xs in spines.values() for x in xs]
     for cap in placed:
@@ -905,9 +886,10 @@ def draw_replica_bias(layout, schematic=SCHEMATIC):
     canvas = Canvas(layout, "replica_bias")
     x0 = 1.0
     rows = draw_rows(canvas, groups, x0, 1.0 + PORT_PITCH * len(EAST_PORTS) + 0.5)
-    channel = max(row.right for row in rows) + 1.5
+    caps = place_caps(canvas, groups["caps"])
+    channel = max([row.right + 1.5 for row in rows] + [cap["plate"][2] + CAP_GAP for cap in caps])
     spines, edge = plan_spines(rows, channel)
-    draw_caps(canvas, groups["caps"], rows, spines, channel)
+    draw_caps(canvas, caps, rows, spines, channel)
     ports = draw_channel(canvas, rows, spines, edge)
     for net, (layer, box) in ports.items():
         canvas.label(net, layer, box)
