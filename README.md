@@ -20,7 +20,7 @@ TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
 ```
 
 The input gate, the delay line, the replicas, the NAND and the replica bias form the drawn core
-(`layout/core.py`, 157.3 x 180.4 um). The s2d (`layout/s2d.py`, 8.1 x 9.6 um) and the driver
+(`layout/core.py`, 157.3 x 184.2 um). The s2d (`layout/s2d.py`, 8.1 x 9.6 um) and the driver
 (`layout/driver.py`, 149.2 x 283.8 um) are drawn as blocks of their own. There is no top-level
 layout: the wires between the blocks are estimated in `cells/falspur.sp`, and the supply decap
 (8 x 8.4 pF of MIM, about 0.045 mm2) stays schematic. The three blocks take 0.071 mm2.

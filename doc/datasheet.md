@@ -176,7 +176,7 @@ should be set at the rate of use.
 
 ![Core layout](figures/core_layout.png) ![Driver layout](figures/driver_layout.png)
 
-The core (input gate, delay line, replicas, NAND and replica bias) is 157.3 x 180.4 um, the
+The core (input gate, delay line, replicas, NAND and replica bias) is 157.3 x 184.2 um, the
 driver 149.2 x 283.8 um and the s2d 8.1 x 9.6 um, drawn by `layout/core.py`, `layout/driver.py`
 and `layout/s2d.py` (`make layout-figure`). There is no top-level layout, and the supply decap
 (8 x 75 um MIM squares) is not drawn.

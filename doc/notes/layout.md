@@ -9,8 +9,8 @@ the core alone and our own `layout_rules` row).
 ![Core layout](../figures/core_layout.png)
 
 The picture comes from `make layout-figure` (the GDS of `make layout`, drawn by `layout/figure.py`
-with the kit's layer colours). The core is 157.3 x 180.4 um (28,382 um2, `core.area_um2` of
-`signoff run signoff/core.toml` on commit 9533353).
+with the kit's layer colours) on commit 4879c04. The core is 157.3 x 184.2 um (28,979 um2,
+`core.area_um2` of `signoff run signoff/core.toml` on commit 4879c04).
 
 ## Floorplan
 
@@ -25,6 +25,8 @@ line, with VN on Metal2 between VSS lines below it, and VP keeps its VSS shields
 block is turned 180 degrees and placed under the tail row, with its ports facing a short channel
 at the left end of the line. In it the IBIAS mirror units form one row of two-unit fingers, spread
 so that every device's centroid falls at the row's centre, and the OTA input pair is a cross-quad.
+The block's MIMs leave the unit row, the trim switches, the cross-quad and the VN diode clear and
+cover the other matched rows whole (replica bias notes, Layout).
 
 The NAND's CU bleed (two 3 um fingers of 1 um length) stands between the NAND's two pairs, where
 its drain reaches the CU track under the upper pair and its sources drop straight onto the VSS

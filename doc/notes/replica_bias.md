@@ -59,6 +59,84 @@ The OTA has an NMOS pair in weak inversion, PMOS diode loads mirrored 1:1 to the
 
 The block draws 143 uA at tt and code 4, and 155 uA at most (ff_cold, 1.32 V, code 7). Both figures leave out IDRV and the 20 uA IBIAS input.
 
+## Layout
+
+The block is drawn by `layout/replica_bias.py` and placed in the core turned by 180 degrees, under
+the line. Its four MIMs sit over the transistor rows. A MIM edge across a row of matched units
+gives the units on one side a different stress and coupling from those on the other, and a
+common-centroid order does not cancel such a step. Each matched row is therefore either wholly
+under one MIM or clear of all of them. The IBIAS unit row, the trim switches, the OTA cross-quad
+and the VN diode are clear, and the VP cap covers the NMOS mirror and every PMOS row whole.
+
+| Cap | Size | MIM, lower-left to upper-right corner (um, block coordinates) |
+|-----|------|------|
+| VP (`xcvp`) | 70 x 70 um | (1.1, 66.3) to (71.1, 136.3) |
+| VN (`xcvn`) | 60 x 60 um | (76.3, 80.3) to (136.3, 140.3) |
+| SREF (`xcsref`) | 25 x 25 um | (36.1, 27.8) to (61.1, 52.8) |
+| VNF (`xcvnf`) | 30 x 30 um | (66.3, 27.8) to (96.3, 57.8) |
+
+The unit row spans 81.5 um, more than either large cap, so it cannot be covered evenly and must
+be clear. Above it there are about 110 um of height and of width, while the two large caps need
+134 um side by side or stacked. The VP cap keeps its place over the west rows, and the VN cap
+goes east of them, above the VN diode, with the channel moved east of the cap. The block grew
+from 126.2 x 136.4 um to 147.8 x 140.2 um. The extra width fits under the line, so the core grew
+only in height, from 157.3 x 180.4 um to 157.3 x 184.2 um. Note that the block's far end is now
+2.5 um short of the core's east edge, so a shorter tail row would let the block set the core's
+width.
+
+Before this change the caps were packed in shelves from the block's lower-left corner. The VN
+cap then covered the west part of the unit row, with its east edge 15.5 um east of the row's
+centre, and its upper edge crossed the upper level of the cross-quad. The lower edge of the VNF
+cap also reached 0.9 um into the east half of the unit row.
+
+The table gives the share of each device's gate area (poly over active) under each MIM. It was
+read with KLayout's Python module from the block as the script draws it, with each PCell traced
+to its device, by a script that is not part of the repository.
+
+| Row | Device | Before | After |
+|-----|--------|--------|-------|
+| IBIAS units | `xtail` | VN 70%, VNF 2% | clear |
+| | `xref` | VN 62%, VNF 2% | clear |
+| | `xuref` | VN 66%, VNF 2% | clear |
+| | `xu14` | VN 71%, VNF 1% | clear |
+| | `xu8` | VN 75%, VNF 2% | clear |
+| | `xufix` | VN 75%, VNF 2% | clear |
+| | `xu4` | VN 50%, VNF 4% | clear |
+| | `xu2` | VN 100% | clear |
+| trim switches | `xs14`, `xs8`, `xs4`, `xs2` | VN 100% | clear |
+| cross-quad, lower level | `xin1`, `xin2` | VN 100% | clear |
+| cross-quad, upper level | `xin1`, `xin2` | VN 57% | clear |
+| NMOS mirror | `xn3`, `xn4` | VP 100% | VP 100% |
+| line diodes | `xdvn` | clear | clear |
+| | `xdvnf` | VP 100% | VP 100% |
+| OTA loads | `xp1` to `xp4` | VP 100% | VP 100% |
+| trim turn-round | `xpsum`, `xpvn` | VP 100% | VP 100% |
+| fixed lines | `xpfix`, `xpvnf`, `xpdrv` | VP 100% | VP 100% |
+
+The design review (Review of the drawn IP, R4.4) gives 54%, 64% and 68% for `xu4`, `xref` and
+`xuref`, within 4 points of this gate-area reading.
+
+The VNF diode is still under the VP cap, while the input gate's tails that copy it are clear of
+any MIM. Clearing it would cost about 10 um of block height, with the VP cap moved above the NMOS
+mirror row, because a VP cap that starts east of the diode would cover the turn-round only in
+part. Because the block is wider, the VN diode now sits 91 um from the centroid of the
+tail array instead of 101 um.
+
+The runs below were made on commit 4879c04 and, for the figures before the change, on the same
+tree with `layout/replica_bias.py` of commit 25dfdb6, each on a core drawn for it by
+`layout/core.py`.
+
+| Run | Before | After |
+|-----|--------|-------|
+| `signoff run signoff/core.toml` | SIGNOFF PASS | SIGNOFF PASS |
+| core area, wiring capacitance | 28,382 um2, 1,882.7 fF | 28,979 um2, 1,868.4 fF |
+| `y_width` of the core alone, `layout_rules` | 228.04 ps, 0 | 228.04 ps, 0 |
+| `signoff sim signoff/falspur.toml trim --corner tt` | code 4, 250.66 ps, 237.62 mV | code 4, 250.69 ps, 237.63 mV |
+| `signoff sim signoff/falspur.toml startup --corner ss_cold` | 67.27 ns, swing 326.44 mV | 67.35 ns, swing 326.44 mV |
+
+DRC, LVS and the planted-fault check of the core passed in both runs. The other corners and the
+whole sign-off run were not run for this change.
+
 ## Results
 
 Every figure below was simulated with the current `scl_buf` (pair 16u/0.13u ng=8, loads 2.8u/0.13u ng=2). An earlier 3.5 um load gave about 55 mV higher VP at tt, and the earlier 8 um pair gave 2 to 3% less replica tail current.
