@@ -135,7 +135,9 @@ tree with `layout/replica_bias.py` of commit 25dfdb6, each on a core drawn for i
 | `signoff sim signoff/falspur.toml startup --corner ss_cold` | 67.27 ns, swing 326.44 mV | 67.35 ns, swing 326.44 mV |
 
 DRC, LVS and the planted-fault check of the core passed in both runs. The other corners and the
-whole sign-off run were not run for this change.
+whole sign-off run were not run for this change. In the extracted core of the same runs the
+wiring capacitance of the block's nets moved little: VP gained 14 fF beside its 7.35 pF, VN 3 fF,
+and SREF, CT and REP lost 33, 17 and 6 fF, because their spines now run beside their own taps.
 
 ## Results
 
