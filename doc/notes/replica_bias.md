@@ -137,7 +137,8 @@ tree with `layout/replica_bias.py` of commit 25dfdb6, each on a core drawn for i
 DRC, LVS and the planted-fault check of the core passed in both runs. The other corners and the
 whole sign-off run were not run for this change. In the extracted core of the same runs the
 wiring capacitance of the block's nets moved little: VP gained 14 fF beside its 7.35 pF, VN 3 fF,
-and SREF, CT and REP lost 33, 17 and 6 fF, because their spines now run beside their own taps.
+and REP lost 6 fF. SREF and CT lost 33 and 17 fF, because the channel is now far enough east
+that their spines run beside their own taps instead.
 
 ## Results
 
