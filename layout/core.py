@@ -199,6 +199,20 @@ def abba(a, b):
     return a1 + b1 + b2 + a2
 
 
+def interleave(a, b):
+    """Fingers of two devices as A BB AA BB ... with a single finger at each end. The centroids are equal for
+    even counts and 1/n of a finger pitch apart for odd counts n, which is the least any single row allows."""
+    fingers = {a: Finger(*a.nets[:3]), b: Finger(*b.nets[:3])}
+    left = {a: a.ng, b: b.ng}
+    order, device, run = [], a, 1
+    while left[a] or left[b]:
+        take = min(run, left[device])
+        order += [fingers[device]] * take
+        left[device] -= take
+        device, run = (b if device is a else a), 2
+    return order
+
+
 def chain(fingers):
     """Diffusion segments [(column nets, fingers)]: neighbours share a column where their nets allow it."""
     def grow(start, first):
@@ -367,7 +381,7 @@ def pair(canvas, a, b, x, order, width=TRACK):
     return row, bars, tracks, source
 
 
-def loads(canvas, pmos, rppd, x, outputs, heights, width=TRACK):
+def loads(canvas, pmos, rppd, x, outputs, heights, width=TRACK, pattern=abba):
     """PMOS loads on VP, if any, and rppd beside them, with the outputs on Metal2 at the load track
     heights. Returns the tracks by net, the lower heads, the resistors' upper bar and the right edge."""
     levels = dict(zip(outputs, heights.tracks))
@@ -376,7 +390,7 @@ def loads(canvas, pmos, rppd, x, outputs, heights, width=TRACK):
     right = x
     if pmos:
         a, b = pmos
-        row = draw_row(canvas, "pmos", chain(abba(a, b)), x + 0.75, LOAD_BOTTOM + a.finger, a.finger, a.l)
+        row = draw_row(canvas, "pmos", chain(pattern(a, b)), x + 0.75, LOAD_BOTTOM + a.finger, a.finger, a.l)
         gate = gate_bar(canvas, row, a.nets[1], -1, 0.6)
         for xv in (gate.left + 0.2, gate.right - 0.2):
             canvas.vwire(METAL1, xv, VP_Y, gate.center().y, TRACK)
@@ -412,11 +426,11 @@ def vdd_tie(canvas, bar, x, vdd):
     canvas.via1(x, vdd)
 
 
-def draw_column(canvas, a, b, pmos, rppd, x, order, heights, width=TRACK):
+def draw_column(canvas, a, b, pmos, rppd, x, order, heights, width=TRACK, levels=None):
     """A pair with its loads above, as in scl_buf and in each half of the input gate. width is that of the
     output and source tracks."""
     row, bars, tracks, source = pair(canvas, a, b, x, order, width)
-    load_tracks, _, bar, edge = loads(canvas, pmos, rppd, x, order, heights, width)
+    load_tracks, _, bar, edge = loads(canvas, pmos, rppd, x, levels or order, heights, width)
     right = max(row.x1, edge)
     if rppd[0].nets[0] == "VDD":
         vdd_tie(canvas, bar, right + 0.3, heights.vdd)
@@ -484,12 +498,14 @@ def draw_nand(canvas, parts, x, heights, rail):
     canvas.jog(xj, source.center().y, lower_tracks[cu].center().y)
     canvas.box(METAL2, tracks[yb].left, tracks[yb].bottom, lower_tracks[yb].right, tracks[yb].top)
 
+    # Y takes the upper load track and the longer riser, and YB rises at the upper pair's right end,
+    # because YB already carries the lower pair's drains.
     load_tracks, _, bar, edge = loads(canvas, [parts["xl1"], parts["xl2"]], [parts["xr1"], parts["xr2"]], x,
-                                      (y, yb), heights)
+                                      (yb, y), heights, pattern=interleave)
     right = max(lower.x1, edge)
     vdd_tie(canvas, bar, right + 0.3, heights.vdd)
     outputs = {y: riser(canvas, x + 0.25, tracks[y], load_tracks[y]),
-               yb: riser(canvas, lower.x0 + 0.25, lower_tracks[yb], load_tracks[yb])}
+               yb: riser(canvas, upper.x1 - 0.25, tracks[yb], load_tracks[yb])}
     return Column(x0=x, right=right + 0.6, bars=bars, lower_bars=lower_bars, outputs=outputs,
                   sources={parts["xm3"].nets[2]: lower_source},
                   bleed_gate=(snap((bleed.x0 + bleed.x1) / 2), strap.center().y))
@@ -652,10 +668,23 @@ def draw_core(layout):
                                                              [parts[n]["xr1"], parts[n]["xr2"]]) for n in stages]
     sequence.append((nand["xm1"], nand["xm2"]))
     columns = []
+    # Stages 2 and 4 are mirrored (xm2 outermost), so that the output that feeds the next pair's outer
+    # fingers is always an outer drain. It takes the lower load track and the rppd end heads, and the
+    # other output takes the PMOS end columns, which leaves the two outputs within 0.1 fF of wire.
+    # Stage 5 gives its rppd end heads to LB instead, to offset the NAND's long outer gate bar on L.
+    line = []
+    for k, (a, b, pmos, rppd) in enumerate(sequence[:-1]):
+        if k in (2, 4):
+            a, b = b, a
+        pmos = sorted(pmos, key=lambda device: device.nets[0] != b.nets[0])
+        ends = b if k == len(sequence) - 2 else a
+        rppd = sorted(rppd, key=lambda device: device.nets[1] != ends.nets[0])
+        line.append((a, b, pmos, rppd))
+    sequence = line + sequence[-1:]
     for (a, b, pmos, rppd), after in zip(sequence, sequence[1:]):
         drive = {a.nets[0], b.nets[0]}
         order = (next(n for n in drive if n == after[1].nets[1]), next(n for n in drive if n == after[0].nets[1]))
-        column = draw_column(canvas, a, b, pmos, rppd, x + 1.65, order, heights)
+        column = draw_column(canvas, a, b, pmos, rppd, x + 1.65, order, heights, levels=order[::-1])
         column.order = order
         if columns:
             before = columns[-1]
@@ -676,7 +705,8 @@ def draw_core(layout):
     # shifted half of the input gate, driving the NAND's lower pair from the right
     a, b = gate["xm1"], gate["xm2"]
     order = (nand["xm4"].nets[1], nand["xm3"].nets[1])
-    shifted = draw_column(canvas, a, b, [], [gate["xr1"], gate["xr2"]], x + 1.65, order, heights)
+    shifted = draw_column(canvas, a, b, [], [gate["xr1"], gate["xr2"]], x + 1.65, order, heights,
+                          levels=order[::-1])
     link(canvas, shifted.tracks, nand_column.lower_bars, order, x + 0.45)
     riser(canvas, x + 0.45 + JOG, shifted.tracks[order[1]], shifted.loads[order[1]])
     riser(canvas, shifted.row.x1 - 0.25, shifted.tracks[order[0]], shifted.loads[order[0]])
