@@ -7,7 +7,9 @@ reading of the architecture added two cases. The first circuit was then read wit
 re-centred the schematic were reviewed with schematic runs before they were kept (A), the
 model bench was read with runs of its own at six corners and with mutants of its code (M), and
 the plan to draw the s2d and the driver was read against the architecture, the kit's extraction
-tables and the sign-off tool before either was drawn (D). Each row
+tables and the sign-off tool before either was drawn (D). The as-built circuit with its CI run was
+read by hand calculation for the edges, the memory and CI's time (R4), and the plan for the
+sharper pulse and the polarity mode against the power and CI budgets (P). Each row
 below gives the failing case, its severity, the fix in the circuit or the bench, and the test or
 run that covers it. Figures quoted here come
 from the runs named in the last column, whose records are in the design notes.
@@ -382,3 +384,113 @@ from the runs named in the last column, whose records are in the design notes.
        below the output ring, and the PMOS loads keep the ntap strip along their VDD rail only,
        as the core's columns do.
      - ``layout_rules`` row of ``signoff/driver.toml``; open items in the driver notes.
+   * - R4.1
+     - The band is set by the edges, not by the width. The port pulse's 10-90% edges were 153 and
+       172 ps at tt, slower than a Gaussian's, and the model bench took its band at the middle
+       code (222 to 265 ps wide), not at 250 ps.
+     - high
+     - The driver was resized for port edges of 120 ps at tt and 135 ps at every corner (edge
+       notes). The model bench now runs the model at every code and takes the band from 64 model
+       pulses at the code whose model width is nearest 250 ps (``band_code``). The pending row
+       ``bandwidth`` and the model notes (Bandwidth) carry the figures of {RUN}.
+     - Stretch row ``bandwidth`` at every corner; project rows ``port_edge`` and
+       ``port_edge_tt``; ``make band-record`` at tt, 64 transistor pulses beside the model
+       ({BAND_RECORD}).
+   * - R4.2
+     - The width grew with the trigger rate, from 243 ps at 10 MHz to 265 ps at 499.2 MHz at tt,
+       and a burst after an idle gap widened over five pulses. The NAND's upper common source
+       floated while D was low.
+     - high
+     - A 20 uA bleed from VN holds that node (``xb`` in ``cells/scl_nand.sp``). The burst's
+       spread fell from 21.7 to 7.0 ps, and what is left is the port's AC coupling, which the
+       model shares (memory notes).
+     - Project rows ``burst_memory`` and ``burst_memory_tt`` (model bench, transistors less
+       model over eight pulses at 499.2 MHz after 60 ns idle); ``make rate-record`` at every
+       corner ({RATE_RECORD}).
+   * - R4.3
+     - The VN diode that every tail copies and the 1:5.5 turn-round sit in the bias block, 101 um
+       from the common-centroid tail array.
+     - high
+     - Not drawn yet. The diode's six fingers fit the tail row's mirror plan (77 fingers, one
+       centroid for every tail and the diode, the core 9.5 um wider), but the VN line would then
+       carry the diode's current (up to 193 uA at code 7, 6 to 8 mV over 41 ohm), so it must be
+       fed at the row's centre. The turn-round needs an n-well row of about 31 x 18 um under the
+       tail row (replica bias notes, VN diode in the tail row).
+     - Pending row ``layout_review``.
+   * - R4.4
+     - The VN MIM covers the IBIAS unit row unevenly (xu2 100%, xu4 54%).
+     - medium
+     - Each MIM of the bias block has a fixed corner, and the VN MIM moved east of the rows. The
+       IBIAS unit row, the trim switches, the OTA's cross-quad and the VN diode are clear of every
+       MIM, and the other matched rows are covered whole. The VNF diode stays under the VP MIM
+       while its copies in the core are clear. The core grew from 180.4 to 184.2 um in height
+       (replica bias notes, Layout).
+     - Core DRC and LVS (``signoff/core.toml``); trim at tt and start-up at ss_cold before and
+       after, unchanged to 0.03 ps and 0.1 ns.
+   * - R4.5
+     - VNF ran unshielded beside AB for 112 um and coupled about 10 fF.
+     - medium
+     - A VSS line between VNF and AB, which cut the coupling from 9.9 to 0.16 fF (layout notes).
+     - Rows ``burst_memory`` and ``burst_memory_tt``; the burst before and after in the memory
+       notes.
+   * - R4.6
+     - Every column of the core was drawn in one orientation, so the output that feeds the next
+       column took the longer track, YB carried 6.2 fF more than Y, and the NAND loads were
+       AAABBBBBAA.
+     - medium
+     - Stages 2 and 4 are mirrored, so the output that feeds the next pair's outer fingers is
+       an outer drain in every stage, and the load tracks alternate with it. Each output pair of
+       the line carries the same wire within 0.25 fF (L and LB 11.24 and 11.00 fF, against 12.44
+       and 9.85 fF). Y and YB take equal wire to the rails and bias lines, and YB keeps 4.5 fF
+       more in all, from the NAND lower pair's drain columns. The NAND loads are drawn
+       ABBAABBAAB, with centroids 0.13 um apart, the least that two odd finger counts allow
+       (layout notes, Column orientation).
+     - Core DRC and LVS; the wiring capacitance of each pair in the layout notes; trim and model
+       benches at tt before and after (width 250.66 and 249.91 ps, port edge 136.9 and 136.5 ps).
+   * - R4.7
+     - The bias block's drawing script is a netlist-driven placer and router, and the other
+       scripts import row generators from the core's.
+     - medium
+     - Not changed. No script was extended in this work, and each is to be rewritten as a short
+       hand-written script with the drawn macro.
+     - Pending row ``layout_review``.
+   * - R4.8
+     - The kit's rppd model warns of vmax in nearly every run.
+     - medium
+     - vmax enters only the two warning conditions of the kit's ``r3_cmc`` source, and a scratch
+       run with vmax raised gave bit-identical traces (model notes, Kit warnings).
+     - Pending row ``rppd_vmax`` with its evidence.
+   * - R4.9
+     - Figures and tests that rested on nothing: nand_edge quoted from no record, no
+       known-answer tests for mismatch shift, the trim selection, the train figures and the
+       headroom and levels arithmetic, and the s2d fit pinned at a bound.
+     - medium
+     - The Y edges come from the model bench's reference run (``python3 -m falspur.edges``, edge
+       notes). The s2d's linear range is fitted with its pole on the transistor run's edges
+       (model notes).
+     - ``tests/test_command_benches.py``, ``tests/test_runner.py``, ``tests/test_level_deck.py``,
+       ``tests/test_headroom_deck.py``, ``tests/test_edges.py``; model bench.
+   * - R4.10
+     - CI had little room left, 143 CPU minutes on 8 cores and 73 min 29 s of wall time on two.
+     - high
+     - A 10 ps breakpoint grid with 50 ps steps between pulses, and a trim search that starts from
+       the code the width law predicts (bench notes). {CI_CPU}
+     - CPU minutes of each bench and of the whole run in the README.
+   * - P1
+     - 100 ps edges do not fit the power.
+     - high
+     - Port edges of 120 ps at tt and 135 ps at every corner, reached with less capacitance and
+       larger swings in the driver as well as current (edge notes). {P1}
+     - Rows ``port_edge``, ``port_edge_tt``, ``power`` and ``headroom``.
+   * - P2
+     - The rate budget counted the port's own pedestal.
+     - medium
+     - The burst rows judge the transistors' width less the model's at the same pulse index, and
+       the rate record gives both absolute widths.
+     - Rows ``burst_memory`` and ``burst_memory_tt``; ``make rate-record``.
+   * - P5
+     - The later phases overrun the CI budget.
+     - high
+     - Room was made first (step control and the trim search), the rate sweep and the long burst
+       are make targets, and CI holds one eight-pulse burst a corner in the model bench.
+     - CPU minutes in the README ({CI_CPU_SHORT}).

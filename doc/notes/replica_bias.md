@@ -140,6 +140,28 @@ wiring capacitance of the block's nets moved little: VP gained 14 fF beside its 
 and REP lost 6 fF. SREF and CT lost 33 and 17 fF, because the channel is now far enough east
 that their spines run beside their own taps instead.
 
+### VN diode in the tail row (not drawn)
+
+The design review (Review of the drawn IP, R4.3) asks for the VN diode and the 1:5.5 turn-round
+inside the common-centroid tail row of the core. This is not drawn yet. The tail row's VN group
+has 71 fingers of 7.5/1 um at core x 18.99 to 138.87 um, with its centroid at x 78.93 um, and
+the row has no free slot. The row's own mirror plan, run in a scratch layout with the diode's six
+fingers added, gives 77 fingers and 129.36 um (9.5 um longer), with every tail and the diode on
+one centroid (x 83.67 um), so the core would widen from 157.3 to about 166.8 um.
+
+The VN line would then carry the diode's current, about 151 uA at code 4 and 193 uA at code 7.
+That line is about 140 um of 0.3 um Metal2 (about 41 ohm), which drops up to 6 to 8 mV, so the
+current must enter at the row's centre and spread both ways. Moving the turn-round as well
+(`xpsum` and `xpvn`, 13 fingers of 12/2 um PMOS, drawn A5 B A B A5 for one centroid) leaves only
+TSUM (27.5 to 35 uA) to travel from the bias block, at the cost of an n-well row of about 31 x
+18 um under the tail row, about 19.5 um more core height.
+
+The devices can move into `cells/core.sp`, in which case the four benches that instantiate
+`replica_bias` alone (driver, headroom, loop and s2d) need them added and `replica_bias` gains a
+TSUM port. They can also stay in `cells/replica_bias.sp` and be drawn by `layout/core.py`, which
+keeps the benches but parts the layout's hierarchy from the schematic's. LVS compares flat
+netlists in both cases.
+
 ## Results
 
 Every figure below was simulated with the current `scl_buf` (pair 16u/0.13u ng=8, loads 2.8u/0.13u ng=2). An earlier 3.5 um load gave about 55 mV higher VP at tt, and the earlier 8 um pair gave 2 to 3% less replica tail current.
