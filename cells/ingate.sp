@@ -22,11 +22,13 @@ xt CS VNF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
 
 * unshifted pair for the first delay stage
 * Stage 1 on the shifted D levels ran its tail at 0.2 V of VDS and 8% below the replica's
-* current, so it gets VDD-referred levels of its own. 160 uA into 1.9 kohm makes 0.3 V.
-xr3 VDD EB VSS rppd w=1u l=7.6u b=0
-xr4 VDD E VSS rppd w=1u l=7.6u b=0
+* current, so it gets VDD-referred levels of its own. 120 uA into 2.5 kohm makes 0.3 V.
+* The slower E edge adds 15 ps to the delay. It gives back the width that the lighter NAND upper
+* pair took off L, so that the trim stays at code 4 at tt, where the driver runs faster than at 3.
+xr3 VDD EB VSS rppd w=1u l=10u b=0
+xr4 VDD E VSS rppd w=1u l=10u b=0
 xm3 EB A CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xm4 E AB CE VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xt2 CE VNF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
+xt2 CE VNF VSS VSS sg13_lv_nmos w=12u l=0.5u ng=6
 
 .ends ingate
