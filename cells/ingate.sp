@@ -2,7 +2,7 @@
 .subckt ingate A AB D DB E EB VNF VDD VSS
 
 * shift resistor, 300 uA makes VS = 0.24 V
-* The NAND's 32 um upper pair sets CU lower than the old 48 um pair did, so D sits 10 mV lower to
+* The NAND's 32 um upper pair sets CU lower than the old 48 um pair did, so D sits 13 mV lower to
 * split the stack between the NAND's lower pair and its tail (14 and 15 mV at ss, 85 C, code 7).
 xrs VDD S VSS rppd w=2u l=5.95u b=0
 

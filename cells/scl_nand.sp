@@ -18,8 +18,8 @@ xm1 Y L CU VSS sg13_lv_nmos w=32u l=0.13u ng=8
 xm2 YB LB CU VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * lower pair on the shifted direct signal
-* Kept at 48 um: a 32 um pair makes D faster but switches on more of its swing, and raises its
-* own VDSAT by 13 mV, so the port edge gains nothing.
+* Kept at 48 um: a 32 um pair makes D faster but switches on more of its swing, so the port
+* edge gains nothing, and its higher VDSAT costs the stack 13 mV at ss, 85 C.
 xm3 CU D CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 xm4 YB DB CS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 

@@ -10,7 +10,7 @@ rppd beside it.
 
 ```
                VDD (internal, after 1 nH and 0.5 ohm)             cap_cmim decap VDD-VSS
-TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)-------------------+ lower pair
+TRIG --[s2d]--A,AB--[ingate]--D,DB (0.24 V lower)-------------------+ lower pair
                        |                                            |
                        +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
                                                                                              500 uA, 1.5 mA buffers, 5.5 mA pair,
@@ -20,10 +20,10 @@ TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
 ```
 
 The input gate, the delay line, the replicas, the NAND and the replica bias form the drawn core
-(`layout/core.py`, 157.3 x 180.4 um). The s2d (`layout/s2d.py`, 8.1 x 9.6 um) and the driver
+(`layout/core.py`, 155.5 x 180.4 um). The s2d (`layout/s2d.py`, 8.1 x 9.6 um) and the driver
 (`layout/driver.py`, 149.2 x 283.8 um) are drawn as blocks of their own. There is no top-level
 layout: the wires between the blocks are estimated in `cells/falspur.sp`, and the supply decap
-(8 x 8.4 pF of MIM, about 0.045 mm2) stays schematic. The three blocks take 0.071 mm2.
+(8 x 8.4 pF of MIM, about 0.045 mm2) stays schematic. The three blocks take 0.070 mm2.
 
 ![Core layout](doc/figures/core_layout.png) ![Driver layout](doc/figures/driver_layout.png)
 

@@ -7,7 +7,7 @@ pulses, so it can share a die with digital circuits.
 
 ```
                VDD (internal, after 1 nH and 0.5 ohm)             cap_cmim decap VDD-VSS
-TRIG --[s2d]--A,AB--[ingate]--D,DB (0.23 V lower)-------------------+ lower pair
+TRIG --[s2d]--A,AB--[ingate]--D,DB (0.24 V lower)-------------------+ lower pair
                        |                                            |
                        +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
                                                                                              375 uA, 900 uA buffers, 6.5 mA pair,
@@ -20,7 +20,7 @@ TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
 
 TRIG is split into a complementary pair (A, AB) by a CMOS inverter and an always-on transmission
 gate, which a weak cross-coupled pair keeps aligned. The input gate converts the pair to SCL
-levels twice: shifted 0.23 V below VDD (D, DB) for the lower pair of an SCL NAND, and
+levels twice: shifted 0.24 V below VDD (D, DB) for the lower pair of an SCL NAND, and
 VDD-referred (E, EB) for the first of five SCL delay stages. The line ends on the NAND's upper
 pair, read inverted (L). After a rising edge both NAND inputs are high for the delay of the line,
 so Y is low for that long. Two SCL buffers (375 and 900 uA) drive a 6.5 mA NMOS pair with 50 ohm
@@ -176,7 +176,7 @@ should be set at the rate of use.
 
 ![Core layout](figures/core_layout.png) ![Driver layout](figures/driver_layout.png)
 
-The core (input gate, delay line, replicas, NAND and replica bias) is 157.3 x 180.4 um, the
+The core (input gate, delay line, replicas, NAND and replica bias) is 155.5 x 180.4 um, the
 driver 149.2 x 283.8 um and the s2d 8.1 x 9.6 um, drawn by `layout/core.py`, `layout/driver.py`
 and `layout/s2d.py` (`make layout-figure`). There is no top-level layout, and the supply decap
 (8 x 75 um MIM squares) is not drawn.

@@ -59,7 +59,8 @@ The first headroom bench at ss_cold (1.06 V, code 7, rppd wcs) gave 44 mV of lea
 the trigger low and 11 mV with it high, where the NAND lower D device was the least. The whole
 run then showed the same device in triode at ss_hot (-15.7 mV) and tt (-7 mV), and the input gate
 pair at ff_cold. The lower pair keeps VS less the difference of the two pair VGS as its VDS, so a
-lower pair twice as wide as the upper one throws part of VS away. Both NAND pairs are now 48 um.
+lower pair twice as wide as the upper one throws part of VS away. Both NAND pairs were made 48 um. The upper pair
+is now 32 um, with D shifted deeper (Driver edges, section NAND output).
 The input gate pair is driven at CMOS levels and works as a switch, so it is left out of the
 bench. The OTA input pair then sat at the edge at ss_hot (-0.6 mV), and its PMOS mirrors were
 doubled in width to lower their VSG. With 12 um stage pairs, stage 1 tail reached the edge at

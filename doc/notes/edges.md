@@ -234,3 +234,167 @@ does not allow. The ff_cold trim sits at code 1, one code from the end of the ra
   takes 382 ps. Later scratch runs kept the whole delay line.
 - A parabola fitted to a flat pulse top overshoots it, and this added 0.8 ps to a single-pole
   rise of 110 ps in the tests. `pulse_edges` takes the largest sample as the peak.
+
+## NAND output
+
+With the driver resized, the port follows Y, and the trailing edge of Y follows L, the last delay
+stage's output, which drives the NAND's upper pair. We sized the NAND slowest node first, as for
+the driver. Each candidate was drawn and extracted as a whole core and run in a scratch copy of
+the model bench's reference deck (four triggers at code 4, tt, with the s2d and driver of commit
+25dfdb6), and checked with the headroom deck at ss_hot. Neither the scratch decks nor their cells
+are kept.
+
+### Where the stack sets the limit
+
+With the trigger high, the tail current runs through the lower pair's D device and one side of
+the upper pair. CU then sits one upper pair VGS below VDD and CS one lower pair VGS below D, which
+the input gate shifts 0.24 V below VDD. What the upper pair takes in VGS is therefore lost from
+the VDS of the lower pair and the tail together, and the shift only moves it from one to the
+other. The upper pair's own VDS is its VGS less the Y swing. At ss_hot and code 7 the two lower
+devices had 66.7 mV over VDSAT between them before this change (37.4 mV for the lower pair,
+29.3 mV for the tail), and every step below was bought out of that.
+
+### Candidates
+
+Every row is a scratch run at tt and code 4, except the last two, which are the model bench's
+own reference runs on the commits named (next section). The width is the port pulse's, and the
+margin is the least VDS - VDSAT of the NAND at ss_hot and code 7.
+
+| candidate | L (ps) | Y rise, fall (ps) | port rise, fall (ps) | width (ps) | NAND margin at ss_hot |
+|---|---|---|---|---|---|
+| before (48 um upper pair, 256 mV at Y) | 400 | 185, 222 | 130, 137 | 250.6 | 29.3 mV, tail |
+| 24 um upper pair | 265 | 172, 192 | 123, 129 | 233.4 | -11.4 mV, lower pair |
+| 32 um upper pair | 310 | 176, 200 | 125, 131 | 239.5 | 10.2 mV, lower pair |
+| 32 um upper and lower pairs, D 19 mV higher | 308 | 167, 200 | 127, 132 | 261.4 | 8.8 mV, lower pair |
+| 32 um upper pair, 425 uA with loads to match | 310 | 174, 201 | 125, 131 | 243.3 | 6.2 mV, lower pair |
+| 32 um upper pair, 193 mV at Y | 290 | 174, 167 | 138, 139 | 247.6 | not run |
+| 32 um upper pair, 304 mV at Y | 323 | 177, 230 | 119, 126 | 234.5 | 5.6 mV, lower pair |
+| as above, D 12 mV lower | 323 | 177, 229 | 120, 127 | 234.5 | 15.8 mV, lower pair |
+| 32 um upper pair, 334 mV at Y, D 12 mV lower | 331 | 177, 252 | 117, 124 | 231.4 | 12.4 mV, lower pair |
+| commit 5308757 (D 13 mV lower) | 332 | 177, 253 | 116, 124 | 231.2 | 13.9 mV, lower pair |
+| commit 544696a (slower E) | 334 | 184, 256 | 119, 125 | 245.8 | 13.9 mV, lower pair |
+
+The upper pair is most of L's load, and at 24 um L's edge fell from 400 to 265 ps, but the lower
+pair then sat in triode at ss_hot. At 32 um it keeps 10 mV, and a shift 13 mV deeper on D splits
+what is left between the lower pair and the tail. The lower pair at 32 um made D faster (140 ps)
+but switched on more of D's swing, so the port gained nothing and the stack lost 13 mV.
+
+The swing at Y matters more than its edge time. At 193 mV the first pre-stage no longer
+switches fully (B1's swing fell to 285 mV), so it passes the slow edge on instead of sharpening
+it, and the port is slower although Y is faster. A larger swing works the other way, because the
+pre-stage then switches on the steep start of the Y edge. We stopped at loads of 0.85 of the old
+width (335 mV idle at tt), where the upper pair keeps 47 mV at ss_hot. Loads at 0.8 of the old
+width put it 2 mV into triode.
+
+More current did not help. At 425 uA (17 tail fingers) the loads had to be a seventh wider to
+hold the swing, the PMOS loads added as much capacitance as the current gained, and the stack
+lost 13 mV to the higher VGS of both pairs.
+
+The lighter L and the larger swing shortened the pulse at code 4 by 19 ps, so the trim chose
+code 3 at tt, where every VN tail, the driver's pre-stages among them, runs 9% lower. On commit
+5308757 the port edges at the trimmed code were therefore only 122.7 and 129.2 ps at tt, against
+116 and 124 ps at code 4. The input gate's E pair, which starts the delay line, now runs at
+120 uA instead of 160 uA into loads of 2.5 kohm, so E keeps its 0.3 V swing but takes 199 ps
+instead of 144 ps. That adds 15 ps to the pulse and brings the trim back to code 4.
+
+### Sizes
+
+| device | before | after | reason |
+|---|---|---|---|
+| NAND upper pair (xm1, xm2) | 48/0.13 um, ng=12 | 32/0.13 um, ng=8 | a third less gate on L, lower pair still 14 mV above VDSAT at ss_hot |
+| NAND loads (xl1, xl2) | 12.4/0.26 um, ng=5 | 10.5/0.26 um, ng=5 | 0.35 V swing, so that the first pre-stage switches fully, 47 mV left to the upper pair at ss_hot |
+| NAND load resistors (xr1, xr2) | rppd 2.5/17 um | rppd 2.12/17 um | the same share of the load as in a delay stage |
+| input gate shift resistor (xrs) | rppd 2/5.6 um | rppd 2/5.95 um | D 13 mV lower, 14 mV for the lower pair and 15 mV for the tail at ss_hot |
+| input gate E loads (xr3, xr4) | rppd 1/7.6 um | rppd 1/10 um | 0.3 V at 120 uA |
+| input gate E tail (xt2) | 16/0.5 um, ng=8 | 12/0.5 um, ng=6 | 15 ps more delay, trim at code 4 at tt |
+
+The NAND's lower pair, tail and CU bleed are unchanged. The E tail's two fewer fingers shorten
+the core's tail row, and the core is now 155.5 x 180.4 um. `signoff run signoff/core.toml` on
+commit 544696a ends `SIGNOFF PASS` (28,064 um2).
+
+### Node table before and after
+
+Before is `signoff sim signoff/falspur.toml model --corner tt --out build/before_model` on commit
+25dfdb6, and after is the same command with `--out build/e2_model_tt` on commit 544696a, both read
+with `python3 -m falspur.edges RUN D=300 L=200 Y=375 B1=500 B2=1500`. Both run code 4.
+
+| node | swing before (mV) | swing after (mV) | rise before (ps) | rise after (ps) | fall before (ps) | fall after (ps) | C before (fF) | C after (fF) |
+|---|---|---|---|---|---|---|---|---|
+| D | 314 | 314 | 210 | 223 | | | 91 | 97 |
+| L | 293 | 293 | 400 | 334 | | | 124 | 104 |
+| Y | 256 | 335 | 185 | 184 | 222 | 256 | 123 to 148 | 93 to 130 |
+| B1 | 351 | 395 | 178 | 167 | 280 | 277 | 115 to 181 | 96 to 160 |
+| B2 (output pair gate) | 438 | 449 | 176 | 165 | 264 | 238 | 274 to 410 | 250 to 362 |
+| DP, DN | 276 (DC) | 277 (DC) | 139 | 129 | 368 | 310 | | |
+| port | | | 130 | 119 | 137 | 125 | | |
+
+The currents are those of the table above (D 300, L 200, Y 375, B1 500, B2 1500 uA). Y's edges
+hardly changed in time, because its swing grew by a third, but the rise is a third steeper and
+the fall a seventh, and Y carries up to 30 fF less. B1 and B2 are faster because the first pre-stage now
+limits.
+
+### Results
+
+Every figure is from `signoff sim signoff/falspur.toml BENCH --corner X`. The trim bench gives the
+code it selects and the port edges at that code, and the model bench's band is taken at the code
+whose model width is nearest 250 ps. Commit 5308757 has the NAND and the shift of this section
+but the old E pair.
+
+| figure | corner | 25dfdb6 | 5308757 | 544696a | bench |
+|---|---|---|---|---|---|
+| port rise, fall at the trimmed code | tt | 129.9, 136.9 ps | 122.7, 129.2 ps | 119.1, 124.7 ps | trim |
+| port rise, fall at the trimmed code | ss_hot | | | 122.3, 127.4 ps | trim |
+| port rise, fall at the trimmed code | ff_cold | | 127.4, 130.4 ps | 121.7, 125.2 ps | trim |
+| port rise, fall at the trimmed code | ss_cold | | 102.6, 105.7 ps | 99.1, 101.8 ps | trim |
+| width after trim (code) | tt | 250.7 ps (4) | 247.4 ps (3) | 245.8 ps (4) | trim |
+| width after trim (code) | ss_hot | | 256.9 ps (4) | 255.6 ps (5) | trim |
+| width after trim (code) | ff_cold | | 256.1 ps (1) | 249.6 ps (2) | trim |
+| width after trim (code) | ss_cold | | 254.7 ps (4) | 252.2 ps (5) | trim |
+| width at the middle code | tt, ss_hot, ff_cold, ss_cold | 250.7 ps at tt | 231.2, 256.9, 207.3, 254.7 ps | 245.8, 272.6, 220.1, 270.9 ps | trim |
+| peak after trim | tt | 237.6 mV | 243.2 mV | 246.6 mV | trim |
+| peak after trim | ss_hot, ff_cold, ss_cold | | 258.8, 212.5, 212.4 mV | 261.6, 215.0, 213.2 mV | trim |
+| -10 dB band of 64 model pulses (code) | tt | 2.40 GHz (4) | 2.43 GHz (3) | 2.47 GHz (4) | model |
+| -10 dB band of 64 model pulses (code) | ss_hot | | 2.40 GHz (4) | 2.43 GHz (5) | model |
+| -10 dB band of 64 model pulses (code) | ff_cold, ss_cold | | | 2.42 GHz (2), 2.60 GHz (5) | model |
+| burst memory | tt | 0.28 ps | 0.55 ps | 0.51 ps | model |
+| burst memory | ss_hot | | 0.88 ps | 0.84 ps | model |
+| burst memory | ff_cold, ss_cold | | | 0.28, 0.54 ps | model |
+| headroom row (least margin) | ss_hot | 29.3 mV | 13.9 mV | 13.9 mV | headroom |
+| headroom row (least margin) | tt, ff_cold, ss_cold | 46.0, 56.9, 55.1 mV | 24.1, 36.8, 42.3 mV | 24.1, 36.8, 42.3 mV | headroom |
+| power (code) | tt | 12.52 mW (4) | 12.11 mW (3) | 12.48 mW (4) | train |
+| level offset | tt | | | 1.97 mV | levels |
+
+The least margin is the NAND's at every corner, before and after. After the change it is the
+lower pair's at every corner, and at ss_hot the tail follows at 15.4 mV and the upper pair keeps
+46.6 mV. The train bench at tt gives 16 pulses on every commit and 2.08 mV on the supply on
+544696a.
+
+### What is met and what is not
+
+Met on 544696a: the port edge row of 135 ps at every corner, the headroom of at least 10 mV at
+every locked corner, the peak above 170 mV at every corner (213.2 mV at ss_cold), trim codes 2
+to 5, the burst memory (0.51 ps at tt, at most 0.84 ps elsewhere), power (12.48 mW) and the
+core's sign-off.
+
+Not met: the port fall at tt (124.7 ps against 120 ps, while the rise meets it at 119.1 ps), and
+the band of 2.5 GHz at tt, ss_hot and ff_cold. The best band is 2.47 GHz at tt on 544696a, and
+ss_cold alone reaches the row (2.60 GHz). The trailing edge is still L's, whose 334 ps is slow
+next to the 212 ps of N4, a delay stage node that carries a 16 um pair. A narrower upper pair would need stack headroom that ss_hot does not have, so the next step is a
+stronger last delay stage or faster driver pre-stages.
+
+Not run on these cells: the mismatch, ripple, loop, startup and rate benches, the burst bench
+of the memory notes, the band and model records, and the s2d and driver sign-offs (neither
+block changed). The slower E edge may add jitter to the pulse width, and the jitter record was
+not run again. The whole sign-off of `signoff/falspur.toml` was not run.
+
+### Failures met
+
+- A 24 um upper pair put the lower pair 11.4 mV into triode at ss_hot and code 7, because the
+  higher upper pair VGS pulls CU down. The pair is 32 um, and D sits 13 mV lower.
+- A smaller Y swing (193 mV) made the port slower (138 and 139 ps), because the first pre-stage
+  stopped limiting. The swing went up instead, to 0.35 V.
+- NAND loads at 0.8 of the old width put the upper pair 2 mV into triode at ss_hot. They are
+  0.85 of it.
+- The faster L and the larger swing took 19 ps off the pulse at code 4, and the trim fell to
+  code 3 at tt, where the driver runs slower and the port edges were 6 ps longer than at code 4.
+  The E pair of the input gate now runs slower, which gives the width back.

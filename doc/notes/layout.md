@@ -9,8 +9,8 @@ the core alone and our own `layout_rules` row).
 ![Core layout](../figures/core_layout.png)
 
 The picture comes from `make layout-figure` (the GDS of `make layout`, drawn by `layout/figure.py`
-with the kit's layer colours). The core is 157.3 x 180.4 um (28,382 um2, `core.area_um2` of
-`signoff run signoff/core.toml` on commit 9533353).
+with the kit's layer colours). The core is 155.5 x 180.4 um (28,064 um2, `core.area_um2` of
+`signoff run signoff/core.toml` on commit 544696a).
 
 ## Floorplan
 
