@@ -238,27 +238,27 @@ does not allow. The ff_cold trim sits at code 1, one code from the end of the ra
 ## NAND output
 
 With the driver resized, the port follows Y, and the trailing edge of Y follows L, the last delay
-stage's output, which drives the NAND's upper pair. We sized the NAND slowest node first, as for
-the driver. Each candidate was drawn and extracted as a whole core and run in a scratch copy of
-the model bench's reference deck (four triggers at code 4, tt, with the s2d and driver of commit
+stage's output, which drives the NAND's upper pair. We sized the NAND slowest node first, as for the
+driver. Each candidate was drawn and extracted as a whole core and run in a scratch copy of the
+model bench's reference deck (four triggers at code 4, tt, with the s2d and driver of commit
 25dfdb6), and checked with the headroom deck at ss_hot. Neither the scratch decks nor their cells
 are kept.
 
 ### Where the stack sets the limit
 
-With the trigger high, the tail current runs through the lower pair's D device and one side of
-the upper pair. CU then sits one upper pair VGS below VDD and CS one lower pair VGS below D, which
-the input gate shifts 0.24 V below VDD. What the upper pair takes in VGS is therefore lost from
-the VDS of the lower pair and the tail together, and the shift only moves it from one to the
-other. The upper pair's own VDS is its VGS less the Y swing. At ss_hot and code 7 the two lower
-devices had 66.7 mV over VDSAT between them before this change (37.4 mV for the lower pair,
-29.3 mV for the tail), and every step below was bought out of that.
+With the trigger high, the tail current runs through the lower pair's D device and one side of the
+upper pair. CU then sits one upper pair VGS below VDD and CS one lower pair VGS below D, which the
+input gate shifts 0.24 V below VDD. What the upper pair takes in VGS is therefore lost from the VDS
+of the lower pair and the tail together, and the shift only moves it from one to the other. The
+upper pair's own VDS is its VGS less the Y swing. At ss_hot and code 7 the two lower devices had
+66.7 mV over VDSAT between them before this change (37.4 mV for the lower pair, 29.3 mV for the
+tail), and every step below was bought out of that.
 
 ### Candidates
 
-Every row is a scratch run at tt and code 4, except the last two, which are the model bench's
-own reference runs on the commits named (next section). The width is the port pulse's, and the
-margin is the least VDS - VDSAT of the NAND at ss_hot and code 7.
+Every row is a scratch run at tt and code 4, except the last two, which are the model bench's own
+reference runs on the commits named (next section). The width is the port pulse's, and the margin is
+the least VDS - VDSAT of the NAND at ss_hot and code 7.
 
 | candidate | L (ps) | Y rise, fall (ps) | port rise, fall (ps) | width (ps) | NAND margin at ss_hot |
 |---|---|---|---|---|---|
@@ -276,26 +276,26 @@ margin is the least VDS - VDSAT of the NAND at ss_hot and code 7.
 
 The upper pair is most of L's load, and at 24 um L's edge fell from 400 to 265 ps, but the lower
 pair then sat in triode at ss_hot. At 32 um it keeps 10 mV, and a shift 13 mV deeper on D splits
-what is left between the lower pair and the tail. The lower pair at 32 um made D faster (140 ps)
-but switched on more of D's swing, so the port gained nothing and the stack lost 13 mV.
+what is left between the lower pair and the tail. The lower pair at 32 um made D faster (140 ps) but
+switched on more of D's swing, so the port gained nothing and the stack lost 13 mV.
 
-The swing at Y matters more than its edge time. At 193 mV the first pre-stage no longer
-switches fully (B1's swing fell to 285 mV), so it passes the slow edge on instead of sharpening
-it, and the port is slower although Y is faster. A larger swing works the other way, because the
-pre-stage then switches on the steep start of the Y edge. We stopped at loads of 0.85 of the old
-width (335 mV idle at tt), where the upper pair keeps 47 mV at ss_hot. Loads at 0.8 of the old
-width put it 2 mV into triode.
+The swing at Y matters more than its edge time. At 193 mV the first pre-stage no longer switches
+fully (B1's swing fell to 285 mV), so it passes the slow edge on instead of sharpening it, and the
+port is slower although Y is faster. A larger swing works the other way, because the pre-stage then
+switches on the steep start of the Y edge. We stopped at loads of 0.85 of the old width (335 mV idle
+at tt), where the upper pair keeps 47 mV at ss_hot. Loads at 0.8 of the old width put it 2 mV into
+triode.
 
-More current did not help. At 425 uA (17 tail fingers) the loads had to be a seventh wider to
-hold the swing, the PMOS loads added as much capacitance as the current gained, and the stack
-lost 13 mV to the higher VGS of both pairs.
+More current did not help. At 425 uA (17 tail fingers) the loads had to be a seventh wider to hold
+the swing, the PMOS loads added as much capacitance as the current gained, and the stack lost 13 mV
+to the higher VGS of both pairs.
 
-The lighter L and the larger swing shortened the pulse at code 4 by 19 ps, so the trim chose
-code 3 at tt, where every VN tail, the driver's pre-stages among them, runs 9% lower. On commit
-5308757 the port edges at the trimmed code were therefore only 122.7 and 129.2 ps at tt, against
-116 and 124 ps at code 4. The input gate's E pair, which starts the delay line, now runs at
-120 uA instead of 160 uA into loads of 2.5 kohm, so E keeps its 0.3 V swing but takes 199 ps
-instead of 144 ps. That adds 15 ps to the pulse and brings the trim back to code 4.
+The lighter L and the larger swing shortened the pulse at code 4 by 19 ps, so the trim chose code 3
+at tt, where every VN tail, the driver's pre-stages among them, runs 9% lower. On commit 5308757 the
+port edges at the trimmed code were therefore only 122.7 and 129.2 ps at tt, against 116 and 124 ps
+at code 4. The input gate's E pair, which starts the delay line, now runs at 120 uA instead of 160
+uA into loads of 2.5 kohm, so E keeps its 0.3 V swing but takes 199 ps instead of 144 ps. That adds
+15 ps to the pulse and brings the trim back to code 4.
 
 ### Sizes
 
@@ -308,9 +308,9 @@ instead of 144 ps. That adds 15 ps to the pulse and brings the trim back to code
 | input gate E loads (xr3, xr4) | rppd 1/7.6 um | rppd 1/10 um | 0.3 V at 120 uA |
 | input gate E tail (xt2) | 16/0.5 um, ng=8 | 12/0.5 um, ng=6 | 15 ps more delay, trim at code 4 at tt |
 
-The NAND's lower pair, tail and CU bleed are unchanged. The E tail's two fewer fingers shorten
-the core's tail row, and the core is now 155.5 x 180.4 um. `signoff run signoff/core.toml` on
-commit 544696a ends `SIGNOFF PASS` (28,064 um2).
+The NAND's lower pair, tail and CU bleed are unchanged. The E tail's two fewer fingers shorten the
+core's tail row, and the core is now 155.5 x 180.4 um. `signoff run signoff/core.toml` on commit
+544696a ends `SIGNOFF PASS` (28,064 um2).
 
 ### Node table before and after
 
@@ -329,16 +329,16 @@ with `python3 -m falspur.edges RUN D=300 L=200 Y=375 B1=500 B2=1500`. Both run c
 | port | | | 130 | 119 | 137 | 125 | | |
 
 The currents are those of the table above (D 300, L 200, Y 375, B1 500, B2 1500 uA). Y's edges
-hardly changed in time, because its swing grew by a third, but the rise is a third steeper and
-the fall a seventh, and Y carries up to 30 fF less. B1 and B2 are faster because the first pre-stage now
+hardly changed in time, because its swing grew by a third, but the rise is a third steeper and the
+fall a seventh, and Y carries up to 30 fF less. B1 and B2 are faster because the first pre-stage now
 limits.
 
 ### Results
 
 Every figure is from `signoff sim signoff/falspur.toml BENCH --corner X`. The trim bench gives the
 code it selects and the port edges at that code, and the model bench's band is taken at the code
-whose model width is nearest 250 ps. Commit 5308757 has the NAND and the shift of this section
-but the old E pair.
+whose model width is nearest 250 ps. Commit 5308757 has the NAND and the shift of this section but
+the old E pair.
 
 | figure | corner | 25dfdb6 | 5308757 | 544696a | bench |
 |---|---|---|---|---|---|
@@ -364,28 +364,27 @@ but the old E pair.
 | power (code) | tt | 12.52 mW (4) | 12.11 mW (3) | 12.48 mW (4) | train |
 | level offset | tt | | | 1.97 mV | levels |
 
-The least margin is the NAND's at every corner, before and after. After the change it is the
-lower pair's at every corner, and at ss_hot the tail follows at 15.4 mV and the upper pair keeps
-46.6 mV. The train bench at tt gives 16 pulses on every commit and 2.08 mV on the supply on
-544696a.
+The least margin is the NAND's at every corner, before and after. After the change it is the lower
+pair's at every corner, and at ss_hot the tail follows at 15.4 mV and the upper pair keeps 46.6 mV.
+The train bench at tt gives 16 pulses on every commit and 2.08 mV on the supply on 544696a.
 
 ### What is met and what is not
 
-Met on 544696a: the port edge row of 135 ps at every corner, the headroom of at least 10 mV at
-every locked corner, the peak above 170 mV at every corner (213.2 mV at ss_cold), trim codes 2
-to 5, the burst memory (0.51 ps at tt, at most 0.84 ps elsewhere), power (12.48 mW) and the
-core's sign-off.
+Met on 544696a: the port edge row of 135 ps at every corner, the headroom of at least 10 mV at every
+locked corner, the peak above 170 mV at every corner (213.2 mV at ss_cold), trim codes 2 to 5, the
+burst memory (0.51 ps at tt, at most 0.84 ps elsewhere), power (12.48 mW) and the core's sign-off.
 
-Not met: the port fall at tt (124.7 ps against 120 ps, while the rise meets it at 119.1 ps), and
-the band of 2.5 GHz at tt, ss_hot and ff_cold. The best band is 2.47 GHz at tt on 544696a, and
-ss_cold alone reaches the row (2.60 GHz). The trailing edge is still L's, whose 334 ps is slow
-next to the 212 ps of N4, a delay stage node that carries a 16 um pair. A narrower upper pair would need stack headroom that ss_hot does not have, so the next step is a
-stronger last delay stage or faster driver pre-stages.
+Not met: the port fall at tt (124.7 ps against 120 ps, while the rise meets it at 119.1 ps), and the
+band of 2.5 GHz at tt, ss_hot and ff_cold. The best band is 2.47 GHz at tt on 544696a, and ss_cold
+alone reaches the row (2.60 GHz). The trailing edge is still L's, whose 334 ps is slow next to the
+212 ps of N4, a delay stage node that carries a 16 um pair. A narrower upper pair would need stack
+headroom that ss_hot does not have, so the next step is a stronger last delay stage or faster driver
+pre-stages.
 
-Not run on these cells: the mismatch, ripple, loop, startup and rate benches, the burst bench
-of the memory notes, the band and model records, and the s2d and driver sign-offs (neither
-block changed). The slower E edge may add jitter to the pulse width, and the jitter record was
-not run again. The whole sign-off of `signoff/falspur.toml` was not run.
+Not run on these cells: the mismatch, ripple, loop, startup and rate benches, the burst bench of the
+memory notes, the band and model records, and the s2d and driver sign-offs (neither block changed).
+The slower E edge may add jitter to the pulse width, and the jitter record was not run again. The
+whole sign-off of `signoff/falspur.toml` was not run.
 
 ### Failures met
 
