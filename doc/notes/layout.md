@@ -9,8 +9,8 @@ the core alone and our own `layout_rules` row).
 ![Core layout](../figures/core_layout.png)
 
 The picture comes from `make layout-figure` (the GDS of `make layout`, drawn by `layout/figure.py`
-with the kit's layer colours) on commit 4879c04. The core is 157.3 x 184.2 um (28,979 um2,
-`core.area_um2` of `signoff run signoff/core.toml` on commit 4879c04).
+with the kit's layer colours) on commit faebbbe. The core is 155.5 x 184.2 um (28,655 um2,
+`core.area_um2` of `signoff run signoff/core.toml` on the same tree).
 
 ## Floorplan
 
