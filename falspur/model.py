@@ -620,8 +620,8 @@ def parameters(setup, code=runner.MIDDLE_CODE, suffix=""):
 def figures(transistor, modelled, band):
     """The bench's figures from (width, peak) of the transistors and of the model.
 
-    Width figures are left out where either width is missing, so that their rows read as not
-    measured."""
+    Width figures are left out where either width is missing, and the band where no code gives
+    the model a width to take it at, so that their rows read as not measured."""
     (width, peak), (model_width, model_peak) = transistor, modelled
     result = [("peak_mv", model_peak),
               ("peak_error_pct", abs(model_peak - peak) / peak * 100),
@@ -630,9 +630,10 @@ def figures(transistor, modelled, band):
         result += [("width_error_pct", abs(model_width - width) / width * 100),
                    ("width_ps", model_width),
                    ("transistor_width_ps", width)]
-    bandwidth_hz, lower, upper = band
-    result += [("bw10_ghz", bandwidth_hz / 1e9), ("bw10_low_ghz", lower / 1e9),
-               ("bw10_high_ghz", upper / 1e9)]
+    if band is not None:
+        bandwidth_hz, lower, upper = band
+        result += [("bw10_ghz", bandwidth_hz / 1e9), ("bw10_low_ghz", lower / 1e9),
+                   ("bw10_high_ghz", upper / 1e9)]
     return result
 
 
@@ -687,11 +688,14 @@ def band_at_trim(setup, found, coupling):
 
     A scan with the middle code's cards carried to every code picks a code, the blocks are fitted
     again at that code (and at a neighbour that may be nearer), and 64 model pulses at the
-    chosen code give the band."""
+    chosen code give the band. Returns None when the model's pulse is too small for a width at
+    every code of the scan."""
     middle = runner.MIDDLE_CODE
     scan = {code: model_width(setup, block_text(carried_cards(found["cards"], code), coupling,
                                                 found["supply"]), code, f"scan{code}")
             for code in runner.CODES}
+    if all(width is None for width in scan.values()):
+        return None
     fitted = {middle: found}
     widths = {}
     code = nearest_code(scan)
@@ -744,8 +748,14 @@ def run(setup):
     path = model_trace(setup, blocks, runner.MIDDLE_CODE, "model")
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     modelled = pulse_figures(path, data, _edges(path, data))
-    band, band_code, band_width, band_blocks = band_at_trim(setup, found, coupling)
-    burst = burst_figures(setup, band_blocks, band_code)
+    # With no model width at any code there is no band code, and the band and burst rows go
+    # unmeasured while the peak rows are still judged.
+    at_trim = band_at_trim(setup, found, coupling)
+    band, at_band = None, []
+    if at_trim is not None:
+        band, band_code, band_width, band_blocks = at_trim
+        at_band = [("band_code", band_code), ("band_width_ps", band_width),
+                   *burst_figures(setup, band_blocks, band_code)]
 
     # blocks and fit errors, for the records that rerun the model
     fits = [f"* {label}: {rms * 1e3:.2f} mV rms" for label, rms in found["fits"].items()]
@@ -754,10 +764,7 @@ def run(setup):
         "model bench\n" + blocks + "\n* fit errors\n" + "\n".join(fits) + "\n")
 
     stages = [f"stage{index}" for index in range(1, 6)]
-    return figures((found["width_ps"], found["peak_mv"]), modelled, band) + [
-        ("band_code", band_code),
-        ("band_width_ps", band_width),
-        *burst,
+    return figures((found["width_ps"], found["peak_mv"]), modelled, band) + at_band + [
         ("stage_swing_mv", float(np.mean([found["levels"][label] for label in stages])) * 1e3),
         ("stage_tau_ps", float(np.mean([found["cards"][label][1]["pole_tau_s"]
                                         for label in stages])) * 1e12),

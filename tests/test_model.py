@@ -516,6 +516,28 @@ def test_figures_leave_out_the_width_of_a_small_pulse():
     assert found["peak_mv"] == pytest.approx(50.1)
 
 
+def test_figures_leave_out_the_band_when_no_code_gives_a_width():
+    found = dict(model.figures((None, 20.3), (None, 19.8), None))
+    assert not any(name.startswith("bw10") for name in found)
+    assert found["peak_mv"] == pytest.approx(19.8)
+    assert found["transistor_peak_mv"] == pytest.approx(20.3)
+
+
+def test_band_at_trim_gives_nothing_when_every_scan_pulse_is_small(monkeypatch):
+    tried = []
+
+    def small(setup, blocks, code, tag, triggers=model.SCAN_TRIGGERS):
+        tried.append(code)
+        return None
+
+    monkeypatch.setattr(model, "model_width", small)
+    monkeypatch.setattr(model, "carried_cards", lambda cards, code: cards)
+    monkeypatch.setattr(model, "block_text", lambda cards, coupling, supply: "")
+    found = {"cards": {}, "supply": 1.2}
+    assert model.band_at_trim(None, found, []) is None
+    assert sorted(tried) == list(model.runner.CODES)
+
+
 def test_pulse_figures_give_no_width_below_75_mv():
     from conftest import train_columns
 
