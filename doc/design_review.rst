@@ -392,7 +392,7 @@ from the runs named in the last column, whose records are in the design notes.
      - The driver was resized for port edges of 120 ps at tt and 135 ps at every corner (edge
        notes). The model bench now runs the model at every code and takes the band from 64 model
        pulses at the code whose model width is nearest 250 ps (``band_code``). The pending row
-       ``bandwidth`` and the model notes (Bandwidth) carry the figures of {RUN}.
+       ``bandwidth`` and the model notes (Bandwidth) carry the figures of the CI run of d05d824.
      - Stretch row ``bandwidth`` at every corner; project rows ``port_edge`` and
        ``port_edge_tt``; ``make band-record`` at tt, 64 transistor pulses beside the model
        ({BAND_RECORD}).
@@ -480,7 +480,9 @@ from the runs named in the last column, whose records are in the design notes.
      - 100 ps edges do not fit the power.
      - high
      - Port edges of 120 ps at tt and 135 ps at every corner, reached with less capacitance and
-       larger swings in the driver as well as current (edge notes). {P1}
+       larger swings in the driver as well as current, then a lighter NAND upper pair with a larger
+       Y swing (edge notes). In the CI run of d05d824 the port edge is met at every corner
+       (126.9 ps worst, ss_hot) and missed at tt by 4.3 ps against 120 ps, at 12.48 mW.
      - Rows ``port_edge``, ``port_edge_tt``, ``power`` and ``headroom``.
    * - P2
      - The rate budget counted the port's own pedestal.

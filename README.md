@@ -29,42 +29,46 @@ layout: the wires between the blocks are estimated in `cells/falspur.sp`, and th
 
 ## Results
 
-From the CI run of `.ci/run` on a clean clone of commit 1a1fa0a (`signoff run signoff/falspur.toml`,
-its `spec/table.md` and `spec/values.csv`). Every row simulates the extracted s2d, core and driver,
-and signoff labels each row "met". The headroom and loop rows run on the schematic leaves, because
-they probe devices by name. The worst corner is given for each row.
+From the CI run of `.ci/run` on a clean clone of commit d05d824 (`signoff run signoff/falspur.toml`,
+its `spec/table.md` and `spec/values.csv`). Every row simulates the extracted s2d, core and driver.
+The headroom and loop rows run on the schematic leaves, because they probe devices by name. The
+worst corner is given for each row.
 
 | row | requirement | worst | at | status |
 |---|---|---|---|---|
-| pulse_width (after trim) | 220 to 280 ps | 253.8 ps (code 5) | ss_hot | met, 246.2 to 253.8 ps over the corners |
-| width_mismatch (20 seeds) | at most 15 ps | 9.3 ps | tt, sample 3 | met |
-| peak_amplitude | at least 150 mV | 182.8 mV | ff_cold | met |
-| supply_disturbance | at most 8 mV | 2.66 mV | ff_cold | met |
-| ripple_delay | at most 10 ps | 4.26 ps | ss_cold | met |
-| power | at most 16 mW at tt | 13.0 mW | tt | met |
+| pulse_width (after trim) | 220 to 280 ps | 254.97 ps (code 5) | ss_hot | met, 245.07 to 254.97 ps over the corners |
+| width_mismatch (20 seeds) | at most 15 ps | 11.68 ps | tt, sample 16 | met |
+| peak_amplitude | at least 150 mV | 213.1 mV | ss_cold | met |
+| supply_disturbance | at most 8 mV | 2.88 mV | ff_cold | met |
+| ripple_delay | at most 10 ps | 3.80 ps | ss_hot | met |
+| power | at most 16 mW at tt | 12.48 mW | tt | met |
 | phase_margin (codes 0, 4, 7) | at least 55 deg | 83.3 deg | ff_cold | met |
 | function_typical | 16 pulses at tt | 16 | tt | met |
 | function | 16 pulses | 16 | every corner | met |
-| startup | at most 1000 ns | 87.0 ns | tt | met |
-| model_agreement | at most 10% | 1.23% | ss_hot | met, model against the extracted blocks |
-| width_untrimmed (stretch) | 200 to 300 ps | 222.3 to 268.6 ps | ff_cold, ss_hot | met |
-| bandwidth (stretch) | at least 2.5 GHz | 2.01 GHz | ss_hot | missed at every corner (2.01 to 2.40 GHz, from the model), pending |
-| delay_floor (project) | at most 1 ps | 0.036 ps | ss_hot | met |
+| startup | at most 1000 ns | 87.1 ns | tt | met |
+| model_agreement | at most 10% | 2.56% | ff_cold | met, model against the extracted blocks |
+| width_untrimmed (stretch) | 200 to 300 ps | 219.4 to 271.9 ps | ff_cold, ss_hot | met |
+| bandwidth (stretch) | at least 2.5 GHz | 2.41 GHz | ff_cold | missed at tt (2.47), ss_hot (2.43) and ff_cold, met at ss_cold (2.59), from the model at the code nearest 250 ps, pending |
+| delay_floor (project) | at most 1 ps | 0.33 ps | ss_cold | met |
 | level_offset (project) | at most 10 mV | 2.15 mV | ff_cold | met |
-| headroom (project, schematic) | at least 0 mV | 29.7 mV | ss_hot | met |
-| model_peak (project) | at least 150 mV | 183.4 mV | ff_cold | met, the model's peak at the middle code |
-| model_peak_agreement (project) | at most 10% | 2.26% | tt | met |
-| driver_peak (project, `driver.toml`) | at least 150 mV | 206.5 mV | ss_cold | met, the driver alone, extracted with wire resistance |
-| s2d_charge (project, `s2d.toml`) | at most 100 fC | 61.1 fC | ff_cold | met |
+| headroom (project, schematic) | at least 10 mV | 13.9 mV | ss_hot | met |
+| model_peak (project) | at least 150 mV | 209.2 mV | ss_cold | met, the model's peak at the middle code |
+| model_peak_agreement (project) | at most 10% | 1.57% | ss_cold | met |
+| port_edge (project) | at most 135 ps | 126.9 ps | ss_hot | met, the slower port edge at the trimmed code |
+| port_edge_tt (project) | at most 120 ps at tt | 124.3 ps | tt | missed (fall 124.3 ps, rise 119.2 ps), pending |
+| burst_memory (project) | at most 10 ps | 0.84 ps | ss_hot | met, transistors less model over a 499.2 MHz burst |
+| burst_memory_tt (project) | at most 5 ps at tt | 0.53 ps | tt | met |
+| driver_peak (project, `driver.toml`) | at least 150 mV | 211.0 mV | ss_cold | met, the driver alone, extracted with wire resistance |
+| s2d_charge (project, `s2d.toml`) | at most 100 fC | 61.0 fC | ff_cold | met |
 
-The trim search selects code 4 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. All four
-configurations end `SIGNOFF PASS` in that run. The core's, the s2d's and the driver's each have
-zero DRC errors, an LVS match and our own LU.b and wide-metal spacing row (`layout_rules`, 0
-violations), with the core's `y_width` row and its planted layout fault caught. The whole
-circuit's (`signoff/falspur.toml`) catches both planted circuit faults: the OTA tail slip on
-`startup` and the driver pull-up slip on `model_peak`, the model's own peak. The stretch row
-`bandwidth` is printed as missed and gates nothing, and the pending list keeps it with the other
-open items.
+The trim search selects code 4 at tt, 5 at ss_hot, 2 at ff_cold and 5 at ss_cold. The core, the
+s2d and the driver end `SIGNOFF PASS`, each with zero DRC errors, an LVS match and our own LU.b
+and wide-metal spacing row (`layout_rules`, 0 violations), with the core's `y_width` row and its
+planted layout fault caught. The whole circuit (`signoff/falspur.toml`) ends `SIGNOFF OPEN`,
+because the row `port_edge_tt` is missed and on the pending list, and it catches both planted
+circuit faults: the OTA tail slip on `startup` and the driver pull-up slip on `model_peak`, the
+model's own peak. The stretch row `bandwidth` is printed as missed and gates nothing, and the
+pending list keeps it with the other open items.
 
 The Verilog-A model (`model/`, built by OpenVAF) takes every parameter from the transistors at
 the corner it runs at: the drawn blocks from their own nets in a whole-circuit run of the
@@ -96,13 +100,26 @@ figures equal the CI run's.
 | `make jitter` | the timing jitter estimate of the delay line from `.noise`, with the check that the poly resistors make noise |
 
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
-The CI run of commit 1a1fa0a on a clean clone with an empty HOME took 28 min 0 s of wall time (188 CPU
-minutes) on 8 cores, nearly all of it the two sign-off runs. The train and ripple benches, each a
-trim search and 18 trigger periods on the extracted core, are the longest runs. A coarser
-breakpoint grid with longer steps between pulses, and a trim search that starts from the code
-predicted by the width law, cut those benches to about a fifth. The bench notes (CPU time)
-estimate about 50 CPU minutes for the whole run from single-bench runs, which has not yet been
-confirmed by a CI run.
+The CI run of commit d05d824 on a clean clone with an empty HOME took 15 min 1 s of wall time and
+74.8 CPU minutes (user 73.3, sys 1.4) on 8 cores, against 143 to 188 CPU minutes for commit
+1a1fa0a before the step and search changes (bench notes, CPU time). The table gives the ngspice
+CPU time of each bench in that run, summed over its corners and samples. It was read from
+`/proc` once a second while CI ran, so runs shorter than a second are left out, and the Python
+fits, layout, extraction and checks make up most of the remaining 7.5 minutes. No single
+simulation took more than 3.1 CPU minutes.
+
+| bench | ngspice runs | CPU minutes | longest run (CPU minutes) |
+|---|---|---|---|
+| train, 4 corners | 12 | 12.1 | 2.6 |
+| ripple, 4 corners | 12 | 12.1 | 2.7 |
+| mismatch, 20 samples at tt | 40 | 12.6 | 0.6 |
+| model, 4 corners | 59 | 10.2 | 0.9 |
+| driver alone (`signoff/driver.toml`), 4 corners | 4 | 9.5 | 3.1 |
+| model under the pull-up fault, 4 corners | 41 | 4.0 | 1.0 |
+| trim, 4 corners | 8 | 2.5 | 0.4 |
+| startup, and under the OTA tail fault | 8 | 2.8 | 0.5 |
+| core alone, s2d alone, levels, loop, headroom | 20 | 1.6 | 0.2 |
+| all benches | 204 | 67.3 | 3.1 |
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, OpenVAF, KLayout's Python
 module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` and Python 3 with the packages in

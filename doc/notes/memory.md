@@ -73,9 +73,12 @@ of 1a1fa0a:
 The width row holds at every corner, but ss_hot now needs the last code, and its untrimmed width
 is 8 ps inside the 300 ps limit of the stretch row. The cause is the NAND's faster start, which
 the trim table was not centred for. The fix is to recentre the width at the middle code (a
-shorter line, or a larger unit current) so that ss_hot returns to code 5 or 6. It is not done
-here, and the item is on the pending list. The train, mismatch, ripple and model benches were
-not run on 9533353.
+shorter line, or a larger unit current) so that ss_hot returns to code 5 or 6. The train,
+mismatch, ripple and model benches were not run on 9533353.
+
+The resized NAND and the slower E pair that came later (Driver edge notes, NAND output) moved the
+trim back. In the CI run of commit d05d824 the trim selects code 4 at tt, 5 at ss_hot, 2 at ff_cold
+and 5 at ss_cold, with 245.1, 271.9, 219.4 and 270.4 ps at the middle code.
 
 ## Width against rate
 
@@ -136,9 +139,16 @@ About 6 ps is the port. The coupling capacitors (three 66.6 um squares of MIM a 
 rsil pull-ups and 50 ohm loads around them recover over a time of the order of the period, so
 each pulse leaves the drains' baseline higher for the next. The drain differential's baseline moves from -302.8 to
 -274.5 mV over the burst, and the port pulse widens as it rides on the recovering pedestal. The
-model's driver has the same coupling, so this part is not inside the circuit's memory. The model
-was not run on a burst here, so the internal part (transistors less model at the same pulse) is
-estimated from the inner nodes at about 1 ps, not measured.
+model's driver has the same coupling, so this part is not inside the circuit's memory. In these
+runs the model was not run on a burst, so the internal part was estimated from the inner nodes at
+about 1 ps.
+
+The model bench now runs the same burst (eight pulses at 499.2 MHz after 60 ns idle) on the
+transistors and on the model at the code whose model width is nearest 250 ps, and the rows
+`burst_memory` and `burst_memory_tt` judge the spread of the transistors' width less the model's,
+pulse by pulse. In the CI run of commit d05d824, with the resized NAND, that spread is 0.53 ps at
+tt, 0.84 ps at ss_hot, 0.29 ps at ff_cold and 0.52 ps at ss_cold, while the transistors' own
+spread is 2.97, 2.63, 3.70 and 2.46 ps and the model's 3.48 ps at tt.
 
 ## Cost of the bleed
 

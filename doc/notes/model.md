@@ -207,3 +207,10 @@ fit weights the zero crossings, which carry the timing, as it does for every blo
    swing to the settled level left the model's levels 1 to 2% low. The swing is now fitted near
    the level, which cut the stage fit errors to 3 to 6 mV rms and tt's width error from 1.5% to
    0.4%.
+8. The band at the code nearest 250 ps stopped the bench under the planted pull-up fault (CI run
+   of 992b9c2). With 5 ohm pull-ups the model's pulse is about 50 mV at every code, below the
+   75 mV that a width needs, so the scan found no code and the bench exited before it printed
+   the peak, and `model_peak` read no value instead of failing. The bench now leaves the band and
+   the burst unmeasured when no code gives a width and still prints the peak, which reads 43.7 to
+   63.4 mV at the four corners under the fault (`signoff run signoff/falspur.toml --only faults`
+   on d05d824, stopped once the fault's runs had printed).
