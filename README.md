@@ -77,9 +77,9 @@ datasheet gives the trim procedure, the curves and the limits of this release.
 
 ![Pulse at tt](doc/figures/pulse_tt.png)
 
-The last of 16 pulses of the train bench at tt and the trimmed code (4), from `make run` on
-commit 1a1fa0a (`signoff sim` of the train bench, plotted by `python3 -m falspur.plot`), whose
-figures equal the CI run's.
+The last of 16 pulses of the train bench at tt and the trimmed code (4), from `make run` on a
+fresh clone of commit d05d824 (`signoff sim` of the train bench, plotted by `python3 -m
+falspur.plot`), whose figures equal the CI run's.
 
 ## Commands
 
@@ -98,6 +98,19 @@ figures equal the CI run's.
 | `make rate-record` | the model bench at the four corners, then the width at 10, 50, 200 and 499.2 MHz and over 32 pulses at 499.2 MHz after 60 ns idle, transistors beside the model, with `doc/figures/width_rate.png` |
 | `make pulse-corners`, `make width-temperature` | the trimmed pulse at the four corners, and the untrimmed width from -40 to 85 C, on the extracted core, with plots |
 | `make jitter` | the timing jitter estimate of the delay line from `.noise`, with the check that the poly resistors make noise |
+
+On a fresh clone of commit d05d824 with an empty HOME, `make run` took 3 min 18 s of wall time.
+It installed the Python packages, drew the three blocks (printing the via count of each strap),
+extracted and merged the driver and built the four model blocks. It then printed these lines
+while the bench ran, and after them the train's rows and the plot command:
+
+```
+[    5.1 s] width at code 4: started
+[   21.7 s] width at code 4: 245.1 ps
+[   21.7 s] train at code 4: started
+[  178.6 s] train at code 4: ended
+train tt: code=4, pulses=16, supply_pp_mv=2.0813, power_mw=12.479, delay_pp_ps=0.028379, width_ps=245.06, peak_mv=246.41
+```
 
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
 The CI run of commit d05d824 on a clean clone with an empty HOME took 15 min 1 s of wall time and
