@@ -126,20 +126,24 @@ CURVES := build/curves
 CURVE_TRIM := $(CURVES)/trim/spec/trim
 
 # The corners run in one signoff sim, two at a time, because a later run into the same
-# --out folder empties it, and the other corners' folders with it.
+# --out folder empties it, and the other corners' folders with it. signoff sim exits 1 when
+# a row of the trim is missed, so its exit code is not taken, and the plot fails on a corner
+# whose run wrote no trace.
 pulse-corners: setup
-	signoff sim $(CONFIG) trim --corner tt,ss_hot,ff_cold,ss_cold -j 2 --out $(CURVES)/trim
+	signoff sim $(CONFIG) trim --corner tt,ss_hot,ff_cold,ss_cold -j 2 --out $(CURVES)/trim || true
 	$(PYTHON) -m falspur.curves pulse-corners $(CURVE_TRIM) doc/figures/pulse_corners.png
 
 $(CURVE_TRIM)/tt/cells.spice:
-	signoff sim $(CONFIG) trim --corner tt --out $(CURVES)/trim
+	signoff sim $(CONFIG) trim --corner tt --out $(CURVES)/trim || test -f $@
 
 width-temperature: setup $(CURVE_TRIM)/tt/cells.spice
 	$(PYTHON) -m falspur.curves width-temperature $(CURVE_TRIM)/tt $(CURVES)/temperature doc/figures/width_temperature.png
 
 # Jitter estimate of the delay line from .noise at the four corners, two ngspice runs at a time.
 # The extracted netlist is copied first, because a new trim run empties its folder. When the
-# folder is missing, the tt trim runs into a folder of its own.
+# folder is missing, the tt trim runs into a folder of its own. signoff sim exits 1 when any
+# row of the trim is missed, so its exit code is not taken, and a run that wrote no netlist
+# fails at the copy.
 TRIM_TT := build/signoff/falspur.sim.trim/spec/trim/tt
 JITTER := build/jitter
 JITTER_CORNERS := tt ss_hot ff_cold ss_cold
@@ -147,7 +151,7 @@ jitter: setup
 	mkdir -p $(JITTER)
 	cp $(TRIM_TT)/cells.spice $(TRIM_TT)/header.spice $(TRIM_TT)/../../../spice/.spiceinit \
 		$(JITTER)/ 2> /dev/null || \
-		{ signoff sim $(CONFIG) trim --corner tt -j 1 --out $(JITTER)/trim && \
+		{ signoff sim $(CONFIG) trim --corner tt -j 1 --out $(JITTER)/trim; \
 		cp $(JITTER)/trim/spec/trim/tt/cells.spice $(JITTER)/trim/spec/trim/tt/header.spice \
 		$(JITTER)/trim/spice/.spiceinit $(JITTER)/; }
 	$(PYTHON) -m falspur.jitter resistors $(JITTER)

@@ -474,7 +474,9 @@ from the runs named in the last column, whose records are in the design notes.
      - CI had little room left, 143 CPU minutes on 8 cores and 73 min 29 s of wall time on two.
      - high
      - A 10 ps breakpoint grid with 50 ps steps between pulses, and a trim search that starts from
-       the code the width law predicts (bench notes). {CI_CPU}
+       the code the width law predicts (bench notes). The CI run of d05d824, with the burst and the
+       band scan added to the model bench, took 74.8 CPU minutes and 15 min 1 s on 8 cores, and
+       its longest simulation 3.1 CPU minutes.
      - CPU minutes of each bench and of the whole run in the README.
    * - P1
      - 100 ps edges do not fit the power.
@@ -495,4 +497,4 @@ from the runs named in the last column, whose records are in the design notes.
      - high
      - Room was made first (step control and the trim search), the rate sweep and the long burst
        are make targets, and CI holds one eight-pulse burst a corner in the model bench.
-     - CPU minutes in the README ({CI_CPU_SHORT}).
+     - CPU minutes of each bench in the README (CI run of d05d824, 74.8 CPU minutes).

@@ -52,14 +52,14 @@ trimmed.
 | supply at VDD | 1.08 to 1.32 V, fed through 1 nH and 0.5 ohm in every testbench |
 | temperature | -40 to 85 C |
 | trigger | CMOS, 100 ps edges, 50 ohm source, 50 MHz in the sign-off benches |
-| trigger rate | up to 499.2 MHz (model record, see Width against trigger rate) |
+| trigger rate | up to 499.2 MHz (rate record, see Width against trigger rate) |
 | bias | 20 uA into IBIAS |
 | load | 50 ohm and 200 fF from each pad to VSS |
 | corners | tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, passives wcs), ff_cold (ff, 1.32 V, -40 C, passives bcs), ss_cold (ss, 1.08 V, -40 C, passives wcs) |
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of commit 1a1fa0a (`signoff run
+The figures come from the CI run of `.ci/run` on a clean clone of commit d05d824 (`signoff run
 signoff/falspur.toml`, its `spec/table.md` and `spec/values.csv`), except where another run is
 named. The s2d, the core and the driver are all extracted in these runs ("extracted"). Figures
 marked "schematic" come from the schematic leaves, and "model" figures from the Verilog-A model
@@ -68,22 +68,25 @@ corner of each.
 
 | figure | tt | worst (corner) | requirement | from |
 |---|---|---|---|---|
-| width after trim | 246.2 ps (code 4) | 246.2 to 253.8 ps over the corners | 250 +- 30 ps | extracted, trim bench |
-| width shift under mismatch, 20 seeds | | 9.3 ps (seed 3) | at most 15 ps at tt | extracted, mismatch bench |
-| peak amplitude | 213.4 mV | 182.8 mV (ff_cold) | at least 150 mV | extracted, trim bench |
-| supply disturbance | 1.91 mV | 2.66 mV (ff_cold) | at most 8 mV | extracted, train bench |
-| ripple delay shift, 20 mV at 47 MHz | 1.32 ps | 4.26 ps (ss_cold) | at most 10 ps | extracted, ripple bench |
-| power | 13.0 mW | | at most 16 mW at tt | extracted, train bench |
-| replica loop phase margin, codes 0, 4, 7 | 85.8 deg | 83.3 deg (ff_cold) | at least 55 deg | schematic, loop bench |
-| start-up | 87.0 ns | 87.0 ns (tt) | at most 1000 ns | extracted, startup bench |
-| width at the middle code, before trim | 246.2 ps | 222.3 ps (ff_cold) to 268.6 ps (ss_hot) | 250 ps +- 20% (stretch) | extracted, trim bench |
-| model against transistors, width | 0.18% | 1.23% (ss_hot) | at most 10% | model and extracted, model bench |
-| model against transistors, peak | 2.26% | 2.26% (tt) | at most 10% (project row) | model and extracted, model bench |
-| -10 dB bandwidth of 64 pulses | 2.17 GHz | 2.01 GHz (ss_hot), missed at every corner | at least 2.5 GHz (stretch) | model, model bench |
-| driver alone, peak | 230.7 mV | 206.5 mV (ss_cold) | at least 150 mV (project row) | extracted with wire resistance, `signoff/driver.toml` |
-| s2d charge an edge | 51.3 fC | 61.1 fC (ff_cold) | at most 100 fC (project row) | extracted, `signoff/s2d.toml` |
-| timing jitter of the delay line | 2.0 ps rms | 4.8 ps rms (ss_cold) | none | estimate from `.noise` at the balanced point, an upper bound, on commit 7228d8f with the driver on the schematic (`make jitter`, jitter notes) |
-| area | 70,741 um2 | | reported only | core 28,314, driver 42,349, s2d 78 um2, without the decap |
+| width after trim | 245.1 ps (code 4) | 245.1 to 255.0 ps over the corners | 250 +- 30 ps | extracted, trim bench |
+| width shift under mismatch, 20 seeds | | 11.7 ps (seed 16) | at most 15 ps at tt | extracted, mismatch bench |
+| peak amplitude | 246.4 mV | 213.1 mV (ss_cold) | at least 150 mV | extracted, trim bench |
+| port edge, slower of 10-90% rise and fall | 124.3 ps (rise 119.2 ps) | 126.9 ps (ss_hot) | at most 135 ps, and 120 ps at tt (project rows) | extracted, trim bench |
+| supply disturbance | 2.08 mV | 2.88 mV (ff_cold) | at most 8 mV | extracted, train bench |
+| ripple delay shift, 20 mV at 47 MHz | 2.37 ps | 3.80 ps (ss_hot) | at most 10 ps | extracted, ripple bench |
+| power | 12.5 mW | | at most 16 mW at tt | extracted, train bench |
+| replica loop phase margin, codes 0, 4, 7 | 85.7 deg | 83.3 deg (ff_cold) | at least 55 deg | schematic, loop bench |
+| start-up | 87.1 ns | 87.1 ns (tt) | at most 1000 ns | extracted, startup bench |
+| width at the middle code, before trim | 245.1 ps | 219.4 ps (ff_cold) to 271.9 ps (ss_hot) | 250 ps +- 20% (stretch) | extracted, trim bench |
+| model against transistors, width | 2.12% | 2.56% (ff_cold) | at most 10% | model and extracted, model bench |
+| model against transistors, peak | 0.02% | 1.57% (ss_cold) | at most 10% (project row) | model and extracted, model bench |
+| -10 dB bandwidth of 64 pulses, at the code nearest 250 ps | 2.47 GHz (code 4) | 2.41 GHz (ff_cold), missed at tt, ss_hot and ff_cold | at least 2.5 GHz (stretch) | model, model bench |
+| width memory over a 499.2 MHz burst after 60 ns idle, transistors less model | 0.53 ps | 0.84 ps (ss_hot) | at most 10 ps, and 5 ps at tt (project rows) | extracted and model, model bench |
+| least VDS - VDSAT, code 7, supply 20 mV low | 24.1 mV | 13.9 mV (ss_hot) | at least 10 mV (project row) | schematic, headroom bench |
+| driver alone, peak | 251.2 mV | 211.0 mV (ss_cold) | at least 150 mV (project row) | extracted with wire resistance, `signoff/driver.toml` |
+| s2d charge an edge | 51.2 fC | 61.0 fC (ff_cold) | at most 100 fC (project row) | extracted, `signoff/s2d.toml` |
+| timing jitter of the delay line | 1.9 ps rms | 4.4 ps rms (ss_cold) | none | estimate from `.noise` at the balanced point, an upper bound (`make jitter` on commit cb2ff6f, jitter notes) |
+| area | 71,082 um2 | | reported only | core 28,655, driver 42,349, s2d 78 um2, without the decap |
 
 The jitter figure is the stationary noise of the line held at its balanced point, read through
 the slope of its output crossing, because ngspice has no periodic noise analysis. The same runs
@@ -103,30 +106,30 @@ The width falls as the code rises, roughly as the tail current to the power 0.7,
    while it lies on the same side.
 4. Keep the measured code whose width lies nearest 250 ps, the lower code on a tie.
 
-For example, a middle width of 222.3 ps scales to 255.8 ps at code 2, and code 2 then measures
-250.2 ps. The law puts code 3 17.8 ps lower, so code 3 cannot be nearer and is not measured.
+For example, a middle width of 219.4 ps (ff_cold) scales to 252.5 ps at code 2, and code 2 then
+measures 248.9 ps. The law puts code 3 17.9 ps lower, so code 3 cannot be nearer and is not
+measured.
 
-The trim bench runs exactly this search with two triggers a code. In the CI run of 1a1fa0a an
-earlier search by halves selected code 4 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold, and
-this one selects the same code at tt and ff_cold (bench notes, Trim search). The width at every code and
-corner below comes from `make model-records` on commit 7228d8f, whose driver was schematic and
-drove a 6 mA tail; it was not run again with the drawn driver, which moves each corner's widths
-by a few ps (246.2 ps at tt and code 4 against 240.3 ps).
+The trim bench runs exactly this search with two triggers a code. In the CI run of d05d824 it
+selects code 4 at tt, 5 at ss_hot, 2 at ff_cold and 5 at ss_cold. The width at every code and
+corner below comes from `make model-records` on commit cb2ff6f, the transistor width from a
+run at each code, four triggers with the first left out.
 
 | code | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss_cold (ps) |
 |---|---|---|---|---|
-| 0 | 319.3 | 359.8 | 284.6 | 362.9 |
-| 1 | 293.8 | 327.6 | 263.3 | 324.0 |
-| 2 | 272.9 | 302.1 | 245.5 | 294.3 |
-| 3 | 255.4 | 281.1 | 230.3 | 270.6 |
-| 4 | 240.3 | 263.3 | 217.1 | 251.1 |
-| 5 | 227.1 | 248.0 | 205.5 | 234.6 |
-| 6 | 215.5 | 234.5 | 195.2 | 220.4 |
-| 7 | 205.2 | 222.7 | 186.0 | 207.9 |
+| 0 | 334.4 | 383.9 | 292.6 | 394.1 |
+| 1 | 304.6 | 346.2 | 268.4 | 352.0 |
+| 2 | 280.8 | 316.4 | 248.8 | 319.1 |
+| 3 | 261.3 | 292.1 | 232.8 | 292.5 |
+| 4 | 245.1 | 271.9 | 219.4 | 270.4 |
+| 5 | 231.4 | 255.0 | 208.1 | 251.7 |
+| 6 | 219.6 | 240.6 | 198.3 | 235.7 |
+| 7 | 209.5 | 228.2 | 189.8 | 221.7 |
 
-Taking each step as the width change over the narrower width, it is 8 to 12% between codes 0
-and 1 and 5 to 6% between codes 6 and 7, so the best code lies within half a step, 3 to 4%, of
-250 ps, and every corner keeps at least one code of room on both sides of its selection.
+Taking each step as the width change over the narrower width, it is 9 to 12% between codes 0
+and 1 and 4.5 to 6.3% between codes 6 and 7. Around the selected codes a step is 6 to 8%, so the
+best code lies within 3 to 4% of 250 ps, and every corner keeps at least two codes of room on
+both sides of its selection.
 
 ## Curves
 
@@ -135,42 +138,46 @@ and 1 and 5 to 6% between codes 6 and 7, so the best code lies within half a ste
 ![Trimmed pulse at the four corners](figures/pulse_corners.png)
 
 V(PADP) - V(PADN) after the second trigger edge at the selected code, all blocks extracted
-(`make pulse-corners` on commit 1a1fa0a).
+(`make pulse-corners` on commit cb2ff6f): 245.1 ps and 246.4 mV at tt (code 4), 255.0 ps and
+261.4 mV at ss_hot (code 5), 248.9 ps and 214.8 mV at ff_cold (code 2), 251.7 ps and 213.1 mV at
+ss_cold (code 5).
 
 ### Spectrum
 
 ![Spectrum of 64 model pulses at tt](figures/spectrum_tt.png)
 
-Line spectrum of 64 model pulses at 50 MHz, tt, middle code, with the -10 dB points marked
-(`make model-records` on commit 7228d8f, driver on the schematic). The band runs from the first line (the port is AC coupled) to 2.35 GHz.
-A Gaussian pulse of 250 ps at half peak is 10 dB down at 2.27 GHz, so the 2.5 GHz stretch figure
-asks for edges sharper than a Gaussian's at this width.
+Line spectrum of 64 model pulses at 50 MHz, tt, at the code whose model width is nearest 250 ps
+(code 4, 250.2 ps), with the -10 dB points marked (`make model-records` on commit cb2ff6f, whose
+cells and benches are those of the CI run of d05d824). The band runs from the first line (the port
+is AC coupled) to 2.52 GHz, 2.47 GHz wide. A Gaussian pulse of 250 ps at half peak is 10 dB down
+at 2.27 GHz, and a trapezoid of the same width with 120 ps edges at 2.65 GHz.
 
 ### Width against trim code
 
 ![Width against trim code](figures/width_code.png)
 
 Model width (lines) and extracted transistor width (squares) at every code, the model fitted at
-each code and corner (`make model-records` on commit 7228d8f, driver on the schematic). The shaded band is 250 +- 30 ps. The two agree within
-2.2% everywhere.
+each code and corner (`make model-records` on commit cb2ff6f). The shaded band is 250 +- 30 ps.
+The model reads 0.8 to 10.2 ps wide, at most 2.7%, and picks the trim bench's code at every
+corner.
 
 ### Untrimmed width against temperature
 
 ![Width at code 4 against temperature](figures/width_temperature.png)
 
-Middle code, tt, 1.2 V, all blocks extracted (`make width-temperature` on commit 1a1fa0a):
-236.2 ps at -40 C to 262.7 ps at 85 C.
+Middle code, tt, 1.2 V, all blocks extracted (`make width-temperature` on commit cb2ff6f):
+242.3 ps at -40 C to 254.5 ps at 85 C, with the peak from 220.4 to 256.3 mV.
 
 ### Width against trigger rate
 
 ![Width against trigger rate](figures/width_rate.png)
 
-Model width at tt and the middle code from 1 MHz to 499.2 MHz, with the extracted transistors
-at 50 MHz and 499.2 MHz as squares (`make model-records` on commit 7228d8f, driver on the
-schematic). The model stays within 5 ps of its
-50 MHz width. The transistors widen by 19 ps at 499.2 MHz (259.5 ps against 244.2 ps from the
-model), because at the highest rate the pulse starts earlier than the model predicts, so the trim
-should be set at the rate of use.
+Width at each corner's trimmed code against trigger rate, extracted transistors (squares) beside
+the model (lines), from 10 MHz to 499.2 MHz (`make rate-record` on commit cb2ff6f). The
+transistors widen by 2.4 to 3.6 ps up to 499.2 MHz, and over a burst of 32 pulses at 499.2 MHz
+after 60 ns idle by 2.3 to 3.6 ps. The model, which keeps the port's AC coupling and no other
+memory, widens by the same within 0.9 ps, so nearly all of it is the coupling's pedestal. The
+model reads 1 to 6 ps wide at every rate, which is its width error at the trimmed code.
 
 ## Layout
 

@@ -215,6 +215,12 @@ about 66 minutes, and if only the rest grew (to 65 minutes), about 95. Either le
 burst and polarity benches within the 150 minute budget. These are estimates, not a run of
 `.ci/run`.
 
+The CI run of commit d05d824, which also holds the burst and the band scan in the model bench,
+took 74.8 CPU minutes on a clean clone, and its benches took 67.3 CPU minutes of ngspice (README,
+table of each bench). The train, ripple and mismatch benches took 12.1, 12.1 and 12.6 CPU
+minutes, close to the estimates above, and the model bench 10.2 against the 6 estimated before
+the burst and the band scan were added.
+
 ### Extracted core, before
 
 A width run (31 ns) takes about 60 to 70 s of CPU on the extracted core against 12 s on the

@@ -383,8 +383,18 @@ pre-stages.
 
 Not run on these cells: the mismatch, ripple, loop, startup and rate benches, the burst bench of the
 memory notes, the band and model records, and the s2d and driver sign-offs (neither block changed).
-The slower E edge may add jitter to the pulse width, and the jitter record was not run again. The
-whole sign-off of `signoff/falspur.toml` was not run.
+The slower E edge may add jitter to the pulse width, and the jitter record was not run again
+on 544696a. The whole sign-off of `signoff/falspur.toml` was not run on it.
+
+### In the CI run
+
+The CI run of commit d05d824 has these cells with the mirrored columns and the moved bias MIMs of
+the layout notes. Its trim bench gives port edges of 119.2 and 124.3 ps at tt, 122.3 and 126.9 ps
+at ss_hot, 121.7 and 124.8 ps at ff_cold and 99.0 and 101.5 ps at ss_cold (rise and fall), at the
+codes of 544696a. The model bench gives a band of 2.47, 2.43, 2.41 and 2.59 GHz, the headroom
+bench a least margin of 24.1, 13.9, 36.8 and 42.3 mV, and the train 12.48 mW at tt. The row
+`port_edge` holds at every corner, and `port_edge_tt` and the stretch band stay on the pending
+list.
 
 ### Failures met
 

@@ -60,17 +60,23 @@ analysis temperature that ngspice reports (27 C). The target stops if either den
 
 ## Results
 
-Code 4, extracted core, as printed by `make jitter`. The slope is that of V(L) - V(LB), and the
+Code 4, extracted core, as printed by `make jitter` on commit cb2ff6f (cells of the CI run of
+d05d824, with the resized NAND and the slower E pair). The slope is that of V(L) - V(LB), and the
 noise shares are of the noise power at L.
 
 | corner | line noise (mV rms) | resistors (% of power) | MOS (% of power) | slope (mV/ps) | line jitter estimate (fs rms) | stage 3 jitter estimate (fs rms) |
 |---|---|---|---|---|---|---|
-| tt | 3.93 | 27 | 73 | -1.95 | 2013 | 209 |
-| ss_hot | 5.94 | 29 | 71 | -1.96 | 3033 | 234 |
-| ff_cold | 2.84 | 27 | 73 | -1.96 | 1451 | 179 |
-| ss_cold | 9.36 | 30 | 70 | -1.96 | 4789 | 183 |
+| tt | 4.35 | 28 | 72 | -2.28 | 1904 | 211 |
+| ss_hot | 6.59 | 29 | 71 | -2.31 | 2859 | 236 |
+| ff_cold | 3.14 | 27 | 73 | -2.28 | 1377 | 181 |
+| ss_cold | 10.54 | 30 | 70 | -2.39 | 4405 | 183 |
 
-The stage 3 figures behind the last column are these.
+On commit 7228d8f, before the NAND and the E pair were resized, the same target gave 2013, 3033,
+1451 and 4789 fs for the line and 209, 234, 179 and 183 fs for stage 3, with slopes near
+-1.96 mV/ps. The lighter NAND upper pair makes L faster (a steeper slope), which more than makes
+up for its larger noise. The resistor check gave the same figures on both commits.
+
+The stage 3 figures behind the last column were these on commit 7228d8f (not read again on cb2ff6f).
 
 | corner | own noise (mV rms) | slope (mV/ps) |
 |---|---|---|
@@ -88,15 +94,15 @@ so it moves the width from one pulse to the next.
 
 The line figure is an upper bound. At the balanced point every stage amplifies the noise of the
 stages before it by its small-signal gain, so the noise at L is mostly that of the input gate and
-the first stages, multiplied by the gain of the rest. In the per-device summary at tt, the E branch
+the first stages, multiplied by the gain of the rest. In the per-device summary at tt on 7228d8f, the E branch
 of the input gate gives 69% of the noise power at L, stage 1 gives 12% and stage 5 under 2%. In a
 real edge each stage passes through its
 linear region in a few tens of picoseconds, and the later stages pass on a timing shift instead of
-amplifying a voltage. The corners show this. The line figure grows from 1.45 ps at ff_cold to
-4.8 ps at ss_cold, where the stages have the most gain (the noise at L is 3.2 times that at N3,
-against 1.8 times at ff_cold), while the stage 3 figure stays between 179 and 234 fs and the slope
-at L does not change. Five independent stages like stage 3 would add about sqrt(5) x 209 fs, or
-0.47 ps, at tt. That sum was not simulated, but it is the closer guide to what the line adds.
+amplifying a voltage. The corners show this. The line figure grows from 1.38 ps at ff_cold to
+4.4 ps at ss_cold (cb2ff6f), where the stages have the most gain (on 7228d8f the noise at L was 3.2
+times that at N3, against 1.8 times at ff_cold), while the stage 3 figure stays between 181 and
+236 fs and the slope at L hardly changes. Five independent stages like stage 3 would add about
+sqrt(5) x 211 fs, or 0.47 ps, at tt. That sum was not simulated, but it is the closer guide to what the line adds.
 
 ## What the figure leaves out
 
@@ -121,3 +127,10 @@ between resistors and MOS, and the stage's own noise, are therefore summed from 
 
 `make jitter` takes about 3 minutes of CPU and 1.5 minutes of wall time on two cores. Most of
 it is the slope transient, about 40 s a corner, while the two noise runs take about 3 s.
+
+On commit cb2ff6f `make jitter` first stopped after its own trim run, before any noise run. With
+no trim folder of the sign-off output to copy from, it ran the tt trim and copied the netlist
+only if `signoff sim` exited 0, and `signoff sim` exits 1 when any row of the bench is missed (here
+`port_edge_tt`). The target now ignores that exit code and fails at the copy when the run wrote no
+netlist, and `make pulse-corners` and the trim behind `make width-temperature` do the same. The
+second run took 3.7 CPU minutes and 2.1 minutes of wall time beside other records.

@@ -83,3 +83,31 @@ figure to watch. The schematic per-block table adds up to 3.1 ps at 201.5 ps, wh
 width; the extracted line is 19% slower and carries its own wiring, and scaled to 240 ps that
 share alone gives 3.7 ps. The next step is the same table on the extracted core, which needs the
 core's devices grouped by block in the extracted netlist.
+
+## 100 samples after the NAND resize
+
+`make mismatch100` on commit cb2ff6f (cells of the CI run of d05d824, every block extracted)
+gives a nominal width of 245.07 ps, a mean of 245.06 ps and a width sigma of 5.76 ps over 100
+seeds, against 4.89 ps on 7228d8f. The largest shift is 16.3 ps (sample 39), the only one over
+15 ps, and seven samples are over 12 ps. The worst shift of each group of 20 seeds is 11.7, 16.3,
+14.1, 14.3 and 12.2 ps, so the row, which CI judges on the first 20 seeds (11.7 ps), would have
+failed on the second 20. The run took 74.5 CPU minutes and exits 1, because signoff sim reports
+the missed sample.
+
+`make mismatch-blocks` on the same commit (schematic, 20 seeds each, 196.4 ps at code 4):
+
+| block | sigma on 7228d8f's cells (ps) | sigma on cb2ff6f (ps) | worst from mean on cb2ff6f (ps) |
+|---|---|---|---|
+| s2d | 0.01 | 0.03 | -0.1 |
+| input gate | 0.72 | 1.17 | +2.8 |
+| delay stages and replicas (scl_buf) | 1.84 | 2.57 | +4.7 |
+| NAND | 1.34 | 1.95 | -4.2 |
+| replica bias | 0.98 | 1.16 | -2.5 |
+| driver | 1.71 | 1.97 | -4.5 |
+
+Their root sum of squares is 4.1 ps at 196.4 ps against 3.1 ps at 201.5 ps before. Every block
+grew. The input gate's E pair now runs at 120 uA on a 12/0.5 um tail (it was 160 uA on 16/0.5 um),
+and the NAND's upper pair is 32 um instead of 48 um, so both terms follow the smaller devices.
+The delay stages did not change, and why their term grew was not run down. The sizes of the
+input gate and the NAND trade the band against mismatch, and the pending list keeps the sigma
+with these figures.

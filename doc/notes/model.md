@@ -69,87 +69,107 @@ run is 106 s of it, the model 9 s and the fits a few seconds).
 
 ## Results
 
-`make model-records` (the model bench at the four corners in one `signoff sim`, then the
-records below, which took 19 min of wall time and 78 CPU minutes with six jobs), on the working
-tree that was then committed as dbb6be9. The CI run of dbb6be9 printed the same figures for the
-model bench.
+`make model-records` runs the model bench at the four corners in one `signoff sim`, then the
+records below. On commit cb2ff6f, whose cells, benches and model bench are those of the CI run of
+d05d824, it took 22.5 min of wall time and 46.4 CPU minutes with three jobs, beside other records
+on the same 8 cores. Its model bench printed the CI run's figures to the last digit.
 
-| corner | transistor width (ps) | model width (ps) | error | transistor peak (mV) | model peak (mV) | error | -10 dB band (GHz) |
-|---|---|---|---|---|---|---|---|
-| tt | 240.28 | 239.25 | 0.43% | 220.03 | 222.09 | 0.94% | 0.05 to 2.35 |
-| ss_hot | 263.29 | 258.71 | 1.74% | 247.32 | 247.59 | 0.11% | 0.05 to 2.20 |
-| ff_cold | 217.08 | 216.60 | 0.22% | 183.16 | 184.46 | 0.71% | 0.05 to 2.58 |
-| ss_cold | 251.07 | 251.41 | 0.14% | 218.24 | 216.96 | 0.58% | 0.05 to 2.42 |
+| corner | transistor width (ps) | model width (ps) | error | transistor peak (mV) | model peak (mV) | error | band code | -10 dB band (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 245.05 | 250.24 | 2.12% | 246.43 | 246.38 | 0.02% | 4 | 0.05 to 2.52 |
+| ss_hot | 271.92 | 273.06 | 0.42% | 262.26 | 260.83 | 0.55% | 5 | 0.05 to 2.48 |
+| ff_cold | 219.45 | 225.06 | 2.56% | 213.67 | 214.04 | 0.17% | 2 | 0.05 to 2.46 |
+| ss_cold | 270.39 | 274.43 | 1.49% | 212.54 | 209.22 | 1.57% | 5 | 0.05 to 2.64 |
 
-The fitted pull-up moves with the rsil corner and temperature as expected: 46.3 ohm at tt, 61.2 at
-ss_hot (wcs, 85 C), 32.5 at ff_cold (bcs, -40 C) and 43.2 at ss_cold. A review run of an earlier
-version of the fits at two crossings of the specification's ranges gave width errors of 0.59% at
-ss, -40 C, 1.08 V with the passives at bcs and 2.11% at ff, 85 C, 1.08 V with the passives at bcs.
+The widths and peaks are at the middle code (4). The model now reads 1 to 6 ps wide at every
+corner, against 0.1 to 1.7% before the NAND was resized (edge notes, NAND output), which is still
+well inside the 10% of the row `model_agreement`. The fitted pull-up moves with the rsil corner
+and temperature as expected: 47.9 ohm at tt, 63.6 at ss_hot (wcs, 85 C), 33.4 at ff_cold (bcs,
+-40 C) and 43.8 at ss_cold.
 
 ### Bandwidth
 
-The stretch row asks for 2.5 GHz at -10 dB and the model gives 2.15 to 2.53 GHz, met at ff_cold
-only. The port pulse is close to a Gaussian, and a Gaussian pulse of 250 ps at half peak is 10 dB
-down at 2.27 GHz (its spectrum falls as exp(-2 pi^2 sigma^2 f^2), with sigma = 106 ps), so at the
-specified width the stretch figure needs edges sharper than a Gaussian's. The widest corner
-(ss_hot, 259 ps at the middle code) gives the lowest figure. The band's lower edge is the first
-line of the 50 MHz train, because the port is AC coupled and the DC line is left out. That line
-is about 5 dB down at tt, so the true -10 dB point lies below 50 MHz and the figure understates
-the band by up to 0.05 GHz; a 50 MHz train cannot resolve it.
+The stretch row asks for 2.5 GHz at -10 dB. The bench takes the band from 64 model pulses at 50
+MHz at the code whose model width is nearest 250 ps (`band_code`), since the band of a pulse
+depends on its width and the part is used trimmed. It reads 2.47 GHz at tt, 2.43 GHz at ss_hot,
+2.41 GHz at ff_cold and 2.59 GHz at ss_cold (CI run of d05d824), met at ss_cold only.
+
+The width does not set this limit, the edges do. A trapezoid 250 ps wide at half height is 10 dB
+down at 2.74 GHz with 100 ps edges, 2.65 GHz with 120 ps and 2.50 GHz with 150 ps, and a Gaussian
+of the same width at 2.27 GHz. In the same run the port's 10-90% edges at the trimmed code are
+119 and 124 ps at tt and 122 and 127 ps at ss_hot, but the pulse is not a trapezoid: its trailing
+edge has a slow tail from L, the last stage of the line (edge notes, NAND output). The figures
+before the edge work were 2.17 GHz at tt and 2.01 GHz at ss_hot at the middle code (CI run of
+1a1fa0a), with port edges of 153 and 172 ps at tt. The pending list keeps the row with its three
+attempts.
+
+The band's lower edge is the first line of the 50 MHz train, because the port is AC coupled and
+the DC line is left out. That line is about 5 dB down at tt, so the true -10 dB point lies below
+50 MHz. The upper edge is the one that the row judges.
+
+`make band-record` checks the model's band on the transistors. It runs the model bench at tt,
+then 64 transistor pulses (`benches/band.sp`, 65 triggers at 50 MHz on the extracted blocks) at
+the model bench's band code, and takes their band in the same way. BAND_RECORD_TEXT
 
 ![Spectrum at tt](../figures/spectrum_tt.png)
 
 ### Width against trim code
 
 `python3 -m falspur.model codes` runs, for every code and corner, the transistor run and short
-benches of the model bench at that code, fits the model there and runs it (32 fits, six at a
+benches of the model bench at that code, fits the model there and runs it (32 fits, three at a
 time in `make model-records`). Each code gets its own fit because the poles and gains do not
 follow the trim law closely enough to carry one code's cards to the others (Failures, item 5).
 
 | code | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| 0 | 319.3, 318.5 | 359.8, 359.0 | 284.6, 284.2 | 362.9, 370.8 |
-| 1 | 293.8, 292.5 | 327.6, 324.8 | 263.3, 262.5 | 324.0, 329.6 |
-| 2 | 272.9, 271.6 | 302.1, 298.2 | 245.5, 244.6 | 294.3, 297.4 |
-| 3 | 255.4, 254.1 | 281.1, 276.7 | 230.3, 229.6 | 270.6, 272.0 |
-| 4 | 240.3, 239.2 | 263.3, 258.7 | 217.1, 216.6 | 251.1, 251.4 |
-| 5 | 227.1, 226.4 | 248.0, 243.4 | 205.5, 205.3 | 234.6, 234.3 |
-| 6 | 215.5, 215.1 | 234.5, 230.2 | 195.2, 195.2 | 220.4, 219.7 |
-| 7 | 205.2, 205.0 | 222.7, 218.5 | 186.0, 186.3 | 207.9, 207.1 |
+| 0 | 334.4, 340.2 | 383.9, 388.8 | 292.6, 298.2 | 394.1, 404.3 |
+| 1 | 304.6, 309.6 | 346.2, 349.3 | 268.4, 273.6 | 352.0, 359.6 |
+| 2 | 280.8, 285.8 | 316.4, 318.4 | 248.8, 254.3 | 319.1, 324.9 |
+| 3 | 261.3, 266.4 | 292.1, 293.6 | 232.8, 238.4 | 292.5, 297.2 |
+| 4 | 245.1, 250.2 | 271.9, 273.1 | 219.4, 225.1 | 270.4, 274.4 |
+| 5 | 231.4, 236.6 | 255.0, 255.9 | 208.1, 213.6 | 251.7, 255.4 |
+| 6 | 219.6, 224.8 | 240.6, 241.4 | 198.3, 203.7 | 235.7, 239.1 |
+| 7 | 209.5, 214.6 | 228.2, 229.0 | 189.8, 194.9 | 221.7, 225.0 |
 
 Transistor width, then model width, in ps, four triggers at each code with the first left out.
-The model agrees within 2.2% at every code and corner (worst at ss_cold, code 0), and both pick
-the same code at each corner: 3 at tt, 5 at ss_hot, 2 at ff_cold and 4 at ss_cold. The transistor
-widths at the codes that the trim bench measures are those of the trim bench to 0.1 ps.
+The model reads wide by 0.8 to 10.2 ps, 2.7% at worst (ff_cold, code 6), and both pick the same
+code at every corner: 4 at tt, 5 at ss_hot, 2 at ff_cold and 5 at ss_cold, the trim bench's codes.
+The transistor widths at the codes that the trim bench measures equal the trim bench's to 0.1 ps.
 
 ![Width against trim code](../figures/width_code.png)
 
 ### Width against trigger rate
 
-`python3 -m falspur.model rates` reruns the model at tt and the middle code from 1 MHz to
-499.2 MHz, the peak pulse rate of the IEEE 802.15.4 HRP UWB physical layer. Each rate runs enough
-periods (40 ns and three more) for the coupling capacitors to settle, and the last three pulses
-are measured from a baseline taken 0.3 ns before their trigger edge. Two rates are checked on
-the extracted transistors: 50 MHz is the bench's own transistor run, and 499.2 MHz is a train of
-24 triggers (`benches/rate.sp`, 2 ps steps), measured in the same way.
+`make rate-record` runs the model bench at the four corners, then, at each corner's band code,
+the transistors (`benches/rate.sp` on the extracted blocks) and the model at 10, 50, 200 and
+499.2 MHz, the peak pulse rate of the IEEE 802.15.4 HRP UWB physical layer, and a burst of 32
+pulses at 499.2 MHz after 60 ns idle (`benches/burst.sp`). Each rate runs 40 ns and three more
+periods, so that the coupling capacitors settle, and the last three pulses are measured from a
+baseline taken 0.3 ns before their trigger edge. The model keeps the port's AC coupling and no
+other memory, so the transistors' width less the model's is the memory inside the circuit.
 
-| rate (MHz) | model width (ps) | model peak (mV) | transistor width (ps) |
+On commit cb2ff6f (cells and benches of the CI run of d05d824) it took 25.6 min of wall time and
+52.3 CPU minutes with three jobs, beside other records:
+
+| corner | code | 10 MHz (ps) | 50 MHz (ps) | 200 MHz (ps) | 499.2 MHz (ps) | transistors less model (ps) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 245.08 | 245.06 | 245.56 | 248.01 | -5.16 to -5.72 |
+| ss_hot | 5 | 254.96 | 254.96 | 255.55 | 257.61 | -0.95 to -1.79 |
+| ff_cold | 2 | 248.87 | 248.84 | 249.32 | 252.50 | -5.41 to -5.77 |
+| ss_cold | 5 | 251.72 | 251.70 | 252.27 | 254.07 | -3.53 to -4.07 |
+
+| corner | 32 pulses after 60 ns, transistors first to last (ps) | transistors less model, least to most (ps) | spread of the difference (ps) |
 |---|---|---|---|
-| 1 to 100 | 239.2 to 239.3 | 222.1 to 222.2 | 240.3 at 50 MHz |
-| 200 | 240.0 | 223.2 | |
-| 300 | 241.2 | 225.0 | |
-| 400 | 242.7 | 227.2 | |
-| 499.2 | 244.2 | 229.5 | 259.5 |
+| tt | 245.08 to 248.00 | -5.75 to -5.16 | 0.59 |
+| ss_hot | 254.97 to 257.59 | -1.81 to -0.95 | 0.86 |
+| ff_cold | 248.88 to 252.47 | -5.79 to -5.42 | 0.37 |
+| ss_cold | 251.72 to 254.04 | -4.15 to -3.63 | 0.52 |
 
-The model holds its width within 5 ps up to 499.2 MHz, where the coupling capacitors pull the
-baseline down by 26 mV between pulses. The transistors widen by 19 ps there, so the model reads
-5.9% narrow at 499.2 MHz against 0.4% at 50 MHz. Half-peak crossings of the transistor pulse at
-499.2 MHz come 15.5 ps earlier on the rise and 3.8 ps later on the fall than at 50 MHz, and the
-model's 1.6 ps earlier and 3.3 ps later. The difference is in the start of the pulse, which the
-D edge sets through the NAND's lower pair. The model's blocks settle within a nanosecond and keep
-no memory of the previous trigger, while on the transistors that path still carries the previous
-edge 2 ns later. Which node keeps it was not run down. The 50 MHz row `model_agreement` is not
-affected, and the datasheet gives the trigger rate limit with this figure.
+The transistors widen by 2.4 to 3.6 ps from 10 to 499.2 MHz, and the model by as much within
+0.84 ps, so what is left inside the circuit is at most 0.84 ps over rate and 0.86 ps over a burst.
+The rest is the coupling's pedestal, which the model shares. Before the NAND's bleed (CI run of
+1a1fa0a, tt, code 4) the transistors went from 243 ps at 10 MHz to 265 ps at 499.2 MHz. The
+model's constant offset of 1 to 6 ps is its width error at the band code (Results).
 
 ![Width against trigger rate](../figures/width_rate.png)
 
