@@ -395,7 +395,8 @@ from the runs named in the last column, whose records are in the design notes.
        ``bandwidth`` and the model notes (Bandwidth) carry the figures of the CI run of d05d824.
      - Stretch row ``bandwidth`` at every corner; project rows ``port_edge`` and
        ``port_edge_tt``; ``make band-record`` at tt, 64 transistor pulses beside the model
-       ({BAND_RECORD}).
+       (on cb2ff6f at tt and code 4, 2.506 GHz from the transistors against 2.471 GHz from the
+       model, whose pulse is 5 ps wider there).
    * - R4.2
      - The width grew with the trigger rate, from 243 ps at 10 MHz to 265 ps at 499.2 MHz at tt,
        and a burst after an idle gap widened over five pulses. The NAND's upper common source
@@ -406,7 +407,8 @@ from the runs named in the last column, whose records are in the design notes.
        model shares (memory notes).
      - Project rows ``burst_memory`` and ``burst_memory_tt`` (model bench, transistors less
        model over eight pulses at 499.2 MHz after 60 ns idle); ``make rate-record`` at every
-       corner ({RATE_RECORD}).
+       corner (on cb2ff6f the transistors less the model move by at most 0.84 ps from 10 to
+       499.2 MHz and 0.86 ps over 32 pulses after 60 ns idle, model notes).
    * - R4.3
      - The VN diode that every tail copies and the 1:5.5 turn-round sit in the bias block, 101 um
        from the common-centroid tail array.

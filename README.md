@@ -112,6 +112,19 @@ while the bench ran, and after them the train's rows and the plot command:
 train tt: code=4, pulses=16, supply_pp_mv=2.0813, power_mw=12.479, delay_pp_ps=0.028379, width_ps=245.06, peak_mv=246.41
 ```
 
+The records were run on commit cb2ff6f, whose cells and benches are those of d05d824, in a
+working tree with three or four of them at a time on 8 cores, so their wall times overlap:
+
+| command | wall time | CPU minutes | what it printed at the end |
+|---|---|---|---|
+| `make model-records` | 22 min 30 s | 46.4 | the model bench's figures at each corner, the width table against code, the band at tt |
+| `make rate-record` | 25 min 36 s | 52.3 | the width table against rate and the 32-pulse burst table |
+| `make band-record` | 11 min 21 s | 11.3 | the band of 64 transistor and model pulses at tt, code 4 |
+| `make mismatch100` | 17 min 4 s | 74.4 | the mismatch rows, with one of 100 samples missed (exit 1) |
+| `make mismatch-blocks` | 1 min 16 s | 6.6 | the width sigma of each block, schematic |
+| `make jitter` | 2 min 4 s | 3.7 | the resistor check and the jitter table |
+| `make pulse-corners`, `make width-temperature` | 1 min 22 s, 55 s | 2.2, 1.7 | the trim rows of each corner and the width tables |
+
 `make test` is what CI runs (`.ci/run`, which also installs the system and Python packages).
 The CI run of commit d05d824 on a clean clone with an empty HOME took 15 min 1 s of wall time and
 74.8 CPU minutes (user 73.3, sys 1.4) on 8 cores, against 143 to 188 CPU minutes for commit

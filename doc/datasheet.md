@@ -10,7 +10,7 @@ pulses, so it can share a die with digital circuits.
 TRIG --[s2d]--A,AB--[ingate]--D,DB (0.24 V lower)-------------------+ lower pair
                        |                                            |
                        +--E,EB--[scl_buf x5]--L,LB------------------+ upper pair [scl_nand]--Y,YB--[driver]--PADP,PADN
-                                                                                             375 uA, 900 uA buffers, 6.5 mA pair,
+                                                                                             500 uA, 1.5 mA buffers, 5.5 mA pair,
                                                                                              rsil pull-ups, cap_cmim coupling
 IBIAS 20 uA --[replica_bias]--VN (tails), VNF (input gate), VP (loads), IDRV (driver)
 TRIM[2:0] ----^      ^--- replica scl_buf x2 on REP, OTA
@@ -23,8 +23,8 @@ gate, which a weak cross-coupled pair keeps aligned. The input gate converts the
 levels twice: shifted 0.24 V below VDD (D, DB) for the lower pair of an SCL NAND, and
 VDD-referred (E, EB) for the first of five SCL delay stages. The line ends on the NAND's upper
 pair, read inverted (L). After a rising edge both NAND inputs are high for the delay of the line,
-so Y is low for that long. Two SCL buffers (375 and 900 uA) drive a 6.5 mA NMOS pair with 50 ohm
-rsil pull-ups, AC coupled through 20 pF a side.
+so Y is low for that long. Two SCL buffers (500 uA and 1.5 mA) drive a 5.5 mA NMOS pair with
+50 ohm rsil pull-ups, AC coupled through 20 pF a side.
 
 Each stage delays by about 0.69 R C, where R is the load that gives a 300 mV swing at the tail
 current. The tail current is Iu (7 + code), and a replica loop sets the gate voltage of the PMOS
@@ -151,6 +151,8 @@ Line spectrum of 64 model pulses at 50 MHz, tt, at the code whose model width is
 cells and benches are those of the CI run of d05d824). The band runs from the first line (the port
 is AC coupled) to 2.52 GHz, 2.47 GHz wide. A Gaussian pulse of 250 ps at half peak is 10 dB down
 at 2.27 GHz, and a trapezoid of the same width with 120 ps edges at 2.65 GHz.
+64 transistor pulses at the same code give 2.51 GHz (`make band-record` on commit cb2ff6f), but
+their pulse is 245.1 ps wide, 5 ps narrower than the model's.
 
 ### Width against trim code
 
@@ -192,17 +194,23 @@ and `layout/s2d.py` (`make layout-figure`). There is no top-level layout, and th
 
 - The wires between the blocks and the supply decap are schematic estimates (no top-level
   layout).
+- The port's 10-90% fall at tt is 124.3 ps against the 120 ps aimed at, with the rise at
+  119.2 ps. Every corner holds 135 ps (126.9 ps worst, ss_hot).
+- The -10 dB bandwidth (stretch) is 2.41 to 2.47 GHz at tt, ss_hot and ff_cold and 2.59 GHz at
+  ss_cold, from the model at the code nearest 250 ps. The trailing edge from the last delay stage
+  limits it (edge notes, NAND output).
+- The width sigma under mismatch is 5.76 ps over 100 seeds (`make mismatch100` on commit
+  cb2ff6f), and one seed in 100 shifts the width by 16.3 ps, over the 15 ps that the 20-seed row
+  holds. The 20-seed row is met with 11.7 ps.
 - At the fast, hot, low-supply crossing (ff, 1.08 V, 85 C) the output pair's conducting device
-  is 14.9 mV into triode at code 7 (driver layout notes).
-- The NAND output edge into the first driver buffer is about 220 ps (10-90% equivalent), not the
-  100 ps the design review asked. Width and peak are met at every corner.
-- The -10 dB bandwidth (stretch) is 2.01 to 2.40 GHz from the model, missed at every corner.
-- The model agrees with the transistors within 1.3% in width and 2.3% in peak at 50 MHz, the
-  middle code and every corner (CI run of 1a1fa0a), and within 2.2% at every code on commit
-  7228d8f. At 499.2 MHz it reads narrow
-  (see Width against trigger rate).
+  was 14.9 mV into triode at code 7, and at the slow, cold, low-supply crossing the peak was
+  157.9 mV (driver layout notes). Neither crossing was run again after the driver and the NAND
+  were resized.
+- The least stack margin is the NAND lower pair's 13.9 mV at ss_hot and code 7, with the supply
+  20 mV low.
+- The model agrees with the transistors within 2.6% in width and 1.6% in peak at 50 MHz, the
+  middle code and every corner (CI run of d05d824), and within 2.7% at every code (`make
+  model-records` on commit cb2ff6f). It reads 1 to 6 ps wide, and it follows the transistors'
+  width against rate within 0.9 ps.
 - The jitter figure is an estimate from `.noise` at the balanced point, not a simulated jitter
   (jitter notes).
-- The width sigma under mismatch is 4.89 ps over 100 seeds on commit 7228d8f (extracted core,
-  schematic driver; mismatch notes), not run again. The 20-seed row is met with 9.3 ps against
-  15 ps.

@@ -91,7 +91,7 @@ gives a nominal width of 245.07 ps, a mean of 245.06 ps and a width sigma of 5.7
 seeds, against 4.89 ps on 7228d8f. The largest shift is 16.3 ps (sample 39), the only one over
 15 ps, and seven samples are over 12 ps. The worst shift of each group of 20 seeds is 11.7, 16.3,
 14.1, 14.3 and 12.2 ps, so the row, which CI judges on the first 20 seeds (11.7 ps), would have
-failed on the second 20. The run took 74.5 CPU minutes and exits 1, because signoff sim reports
+failed on the second 20. The run took 74.4 CPU minutes and exits 1, because signoff sim reports
 the missed sample.
 
 `make mismatch-blocks` on the same commit (schematic, 20 seeds each, 196.4 ps at code 4):

@@ -109,7 +109,19 @@ the DC line is left out. That line is about 5 dB down at tt, so the true -10 dB 
 
 `make band-record` checks the model's band on the transistors. It runs the model bench at tt,
 then 64 transistor pulses (`benches/band.sp`, 65 triggers at 50 MHz on the extracted blocks) at
-the model bench's band code, and takes their band in the same way. BAND_RECORD_TEXT
+the model bench's band code, and takes their band in the same way. On commit cb2ff6f (cells and
+benches of the CI run of d05d824) it took 11 min 21 s of wall time and 11.3 CPU minutes:
+
+| pulses, tt, code 4 | lower edge (GHz) | upper edge (GHz) | band (GHz) |
+|---|---|---|---|
+| transistors | 0.050 | 2.556 | 2.506 |
+| model | 0.050 | 2.521 | 2.471 |
+
+The transistors' band is 1.4% above the model's. Part of that is the model's width error at code
+4 (250.2 ps against the transistors' 245.1 ps), so the transistors' pulse at this code is 5 ps
+narrower than the 250 ps that the band is meant for, and the record does not show that the
+transistors meet 2.5 GHz at 250 ps. The row stays judged on the model, as the specification
+asks.
 
 ![Spectrum at tt](../figures/spectrum_tt.png)
 
