@@ -26,7 +26,7 @@ pair before Y moves.
 
 The `model` command bench measures every parameter at the corner it runs at, and types none in:
 
-1. The whole circuit (extracted core, schematic s2d and driver) runs at the middle code with four
+1. The whole circuit (extracted s2d, core and driver) runs at the middle code with four
    triggers (`benches/model_reference.sp`), keeping the nets of every block. The drawn blocks are
    fitted on the core's own nets in the extracted netlist, each at its real load. The width and
    peak of the transistors come from the same run, as the mean of triggers 2 to 4.
@@ -41,9 +41,8 @@ The `model` command bench measures every parameter at the corner it runs at, and
      fit starts from three gains and keeps the best. The input gate's gain is not identified:
      its rail-to-rail input saturates the tanh at almost any gain;
    - NAND: swing (near the idle level), both gains, the pole and the lower-pair pole;
-   - s2d: the pole, with the static transfer from its bench. The cross-coupled pair makes the
-     inverter's step sharper than the 2 mV sweep resolves, so the linear range stops at half
-     the sweep step and the pole carries the edge;
+   - s2d: the pole and the linear range together, with the swing, pass gain, threshold and
+     offset from the static transfer of its bench (The s2d's linear range, below);
    - driver pre-stages: both poles together, on B2, because B2 alone steers the output pair and a
      partly switched pulse goes through both;
    - driver drains: capacitance and pull-up by a linear fit of the balance of V(DP) - V(DN),
@@ -60,12 +59,19 @@ The `model` command bench measures every parameter at the corner it runs at, and
    pulses of 75 mV and more.
 6. The bench prints the model's width and peak, their errors against the transistors
    (`width_error_pct` for the specification's row, `peak_error_pct` for the project row
-   `model_peak_agreement`, at most 10%), the -10 dB band, the mean settled swing and pole of
-   the five stages and the fitted pull-up.
+   `model_peak_agreement`, at most 10%), the mean settled swing and pole of the five stages and
+   the fitted pull-up.
+7. It then runs the model for a few triggers at every code with the middle code's cards carried
+   by the trim law, fits the blocks again at the code whose model width is nearest 250 ps (and
+   at its neighbour when the neighbour may be nearer), and takes the -10 dB band from 64 model
+   pulses at the code it keeps (`band_code`, Bandwidth). At that code it runs a burst of eight
+   pulses at 499.2 MHz after 60 ns idle on the transistors and on the model, for the rows
+   `burst_memory` and `burst_memory_tt`.
 
 The cards of each run, with the rms error of every fit, are written to `model_blocks.spice` in
-the run's folder. One run of the bench takes about 2 min 40 s of wall time at tt (the transistor
-run is 106 s of it, the model 9 s and the fits a few seconds).
+the run's folder, and those of the band code to `band_blocks.spice`. The four corners of the
+bench took 10.2 CPU minutes of ngspice in the CI run of d05d824 (README), with 0.9 CPU minutes
+for its longest run.
 
 ## Results
 
