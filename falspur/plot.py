@@ -81,7 +81,7 @@ def plot_codes(table, target):
 
 def plot_rate_record(table, target):
     """Width against trigger rate at each corner, transistors as points beside the model."""
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for index, (corner, entry) in enumerate(table.items()):
         color = f"C{index}"
         rates = sorted(entry["rates"])
@@ -93,7 +93,9 @@ def plot_rate_record(table, target):
     axis.set_ylabel("width (ps)")
     axis.set_title("lines: model, squares: extracted transistors", fontsize=9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
+
+    # beside the axes, because inside it hid the highest-rate points
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
