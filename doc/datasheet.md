@@ -175,7 +175,8 @@ Middle code, tt, 1.2 V, all blocks extracted (`make width-temperature` on commit
 ![Width against trigger rate](figures/width_rate.png)
 
 Width at each corner's trimmed code against trigger rate, extracted transistors (squares) beside
-the model (lines), from 10 MHz to 499.2 MHz (`make rate-record` on commit cb2ff6f). The
+the model (lines), from 10 MHz to 499.2 MHz (`make rate-record` on commit 3598011, which printed
+the same table as on cb2ff6f). The
 transistors widen by 2.4 to 3.6 ps up to 499.2 MHz, and over a burst of 32 pulses at 499.2 MHz
 after 60 ns idle by 2.3 to 3.6 ps. The model, which keeps the port's AC coupling and no other
 memory, widens by the same within 0.9 ps, so nearly all of it is the coupling's pedestal. The

@@ -189,6 +189,9 @@ The rest is the coupling's pedestal, which the model shares. Before the NAND's b
 1a1fa0a, tt, code 4) the transistors went from 243 ps at 10 MHz to 265 ps at 499.2 MHz. The
 model's constant offset of 1 to 6 ps is its width error at the band code (Results).
 
+The plot comes from a second run on commit 3598011, which moved its legend beside the axes and
+printed the same tables (49.1 CPU minutes, 17 min 14 s of wall time on six cores).
+
 ![Width against trigger rate](../figures/width_rate.png)
 
 ## Kit warnings
