@@ -389,8 +389,8 @@ from the runs named in the last column, whose records are in the design notes.
        172 ps at tt, slower than a Gaussian's, and the model bench took its band at the middle
        code (222 to 265 ps wide), not at 250 ps.
      - high
-     - The driver was resized for port edges of 120 ps at tt and 135 ps at every corner (edge
-       notes). The model bench now runs the model at every code and takes the band from 64 model
+     - The driver and then the NAND were resized for port edges of 120 ps at tt and 135 ps at
+       every corner (edge notes). The model bench now runs the model at every code and takes the band from 64 model
        pulses at the code whose model width is nearest 250 ps (``band_code``). The pending row
        ``bandwidth`` and the model notes (Bandwidth) carry the figures of the CI run of d05d824.
      - Stretch row ``bandwidth`` at every corner; project rows ``port_edge`` and
@@ -470,8 +470,9 @@ from the runs named in the last column, whose records are in the design notes.
      - The Y edges come from the model bench's reference run (``python3 -m falspur.edges``, edge
        notes). The s2d's linear range is fitted with its pole on the transistor run's edges
        (model notes).
-     - ``tests/test_command_benches.py``, ``tests/test_runner.py``, ``tests/test_level_deck.py``,
-       ``tests/test_headroom_deck.py``, ``tests/test_edges.py``; model bench.
+     - ``tests/test_command_benches.py``, ``tests/test_runner.py``, ``tests/test_cli.py`` (train
+       figures), ``tests/test_level_deck.py``, ``tests/test_headroom_deck.py``,
+       ``tests/test_edges.py``; model bench.
    * - R4.10
      - CI had little room left, 143 CPU minutes on 8 cores and 73 min 29 s of wall time on two.
      - high
