@@ -479,7 +479,8 @@ from the runs named in the last column, whose records are in the design notes.
      - A 10 ps breakpoint grid with 50 ps steps between pulses, and a trim search that starts from
        the code the width law predicts (bench notes). The CI run of d05d824, with the burst and the
        band scan added to the model bench, took 74.8 CPU minutes and 15 min 1 s on 8 cores, and
-       its longest simulation 3.1 CPU minutes.
+       its longest simulation 3.1 CPU minutes. On two cores the CI run of d9c0f52 took 39 min
+       3 s.
      - CPU minutes of each bench and of the whole run in the README.
    * - P1
      - 100 ps edges do not fit the power.

@@ -132,7 +132,9 @@ The CI run of commit d05d824 on a clean clone with an empty HOME took 15 min 1 s
 CPU time of each bench in that run, summed over its corners and samples. It was read from
 `/proc` once a second while CI ran, so runs shorter than a second are left out, and the Python
 fits, layout, extraction and checks make up most of the remaining 7.5 minutes. No single
-simulation took more than 3.1 CPU minutes.
+simulation took more than 3.1 CPU minutes. Restricted to two cores (`taskset -c 0,1`), the CI run of commit
+d9c0f52 on a clean clone took 39 min 3 s of wall time and 72.0 CPU minutes, with the same
+figures.
 
 | bench | ngspice runs | CPU minutes | longest run (CPU minutes) |
 |---|---|---|---|
