@@ -403,7 +403,7 @@ from the runs named in the last column, whose records are in the design notes.
        floated while D was low.
      - high
      - A 20 uA bleed from VN holds that node (``xb`` in ``cells/scl_nand.sp``). The burst's
-       spread fell from 21.7 to 7.0 ps, and what is left is the port's AC coupling, which the
+       spread fell from 21.7 ps on e5a7b5b to 7.0 ps on b5a9783, and what is left is the port's AC coupling, which the
        model shares (memory notes).
      - Project rows ``burst_memory`` and ``burst_memory_tt`` (model bench, transistors less
        model over eight pulses at 499.2 MHz after 60 ns idle); ``make rate-record`` at every
@@ -427,12 +427,13 @@ from the runs named in the last column, whose records are in the design notes.
        MIM, and the other matched rows are covered whole. The VNF diode stays under the VP MIM
        while its copies in the core are clear. The core grew from 180.4 to 184.2 um in height
        (replica bias notes, Layout).
-     - Core DRC and LVS (``signoff/core.toml``); trim at tt and start-up at ss_cold before and
-       after, unchanged to 0.03 ps and 0.1 ns.
+     - Core DRC and LVS (``signoff/core.toml``); trim at tt and start-up at ss_cold on 25dfdb6
+       and 4879c04, unchanged to 0.03 ps and 0.1 ns.
    * - R4.5
      - VNF ran unshielded beside AB for 112 um and coupled about 10 fF.
      - medium
-     - A VSS line between VNF and AB, which cut the coupling from 9.9 to 0.16 fF (layout notes).
+     - A VSS line between VNF and AB, which cut the coupling from 9.9 fF on b5a9783 to 0.16 fF on
+       9533353 (layout notes).
      - Rows ``burst_memory`` and ``burst_memory_tt``; the burst before and after in the memory
        notes.
    * - R4.6
@@ -448,7 +449,8 @@ from the runs named in the last column, whose records are in the design notes.
        ABBAABBAAB, with centroids 0.13 um apart, the least that two odd finger counts allow
        (layout notes, Column orientation).
      - Core DRC and LVS; the wiring capacitance of each pair in the layout notes; trim and model
-       benches at tt before and after (width 250.66 and 249.91 ps, port edge 136.9 and 136.5 ps).
+       benches at tt on 25dfdb6 and 30a2db4 (width 250.66 and 249.91 ps, port edge 136.9 and
+       136.5 ps).
    * - R4.7
      - The bias block's drawing script is a netlist-driven placer and router, and the other
        scripts import row generators from the core's.

@@ -39,8 +39,8 @@ the price of short D and DB wires, and that the outer gate bar of each pair is c
 the row ends (about 175 ohm end to end), which saves about 1 fF of poly on each output.
 
 VNF runs on Metal2 between the VN line's lower VSS shield and a VSS line of its own, which keeps
-AB away from it. Without that line AB coupled 9.9 fF onto VNF (0.16 fF with it), and VNF rose
-3 mV over a burst (memory notes).
+AB away from it. Without that line AB coupled 9.9 fF onto VNF (0.16 fF with it, extracted cores
+of b5a9783 and 9533353), and VNF rose 3 mV over a burst (memory notes).
 
 ## Wiring capacitance
 
