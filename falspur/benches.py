@@ -7,7 +7,7 @@ import numpy as np
 from . import waves
 from .errors import MeasureError
 from .pulses import (WINDOW, count_pulses, measure_pulse, peak_to_peak, pulse_edges,
-                     rising_edges, spread, time_mean)
+                     rising_edges, spread, time_mean, trigger_edges)
 
 TRAIN_EDGES = 16
 FINAL_SPAN = 100e-9
@@ -15,17 +15,10 @@ SETTLE_BAND = 0.05
 BURST_LOOKBACK = 0.3e-9
 
 
-def _trigger_edges(path, t, trigger):
-    top = float(np.max(trigger))
-    if top <= 0:
-        raise MeasureError(f"{path}: trigger never goes positive")
-    return rising_edges(t, trigger, top / 2)
-
-
 def _train(path, names):
     data = waves.read(path, ["v(trigsrc)", "vdiff", *names])
     t = data["time"]
-    edges = _trigger_edges(path, t, data["v(trigsrc)"])
+    edges = trigger_edges(path, t, data["v(trigsrc)"])
     if edges.size < TRAIN_EDGES:
         raise MeasureError(
             f"{path}: {edges.size} rising trigger edges, needs {TRAIN_EDGES}")
@@ -70,7 +63,7 @@ def width(path):
     t = data["time"]
 
     # The first edge can still be settling, so it is left out.
-    edges = _trigger_edges(path, t, data["v(trigsrc)"])[1:]
+    edges = trigger_edges(path, t, data["v(trigsrc)"])[1:]
     if edges.size == 0:
         raise MeasureError(f"{path}: needs at least two rising trigger edges")
     pulses = [measure_pulse(t, data["vdiff"], edge) for edge in edges]
@@ -89,7 +82,7 @@ def burst_pulses(path, pulses=None):
     """Every pulse of a burst in trigger order, each from a baseline just before its own edge."""
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     t = data["time"]
-    edges = _trigger_edges(path, t, data["v(trigsrc)"])
+    edges = trigger_edges(path, t, data["v(trigsrc)"])
     if edges.size < 2:
         raise MeasureError(f"{path}: {edges.size} rising trigger edges, a burst needs two or more")
     if pulses is not None and edges.size != pulses:

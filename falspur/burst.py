@@ -85,28 +85,41 @@ def memory(transistor_widths, model_widths):
     return max(differences) - min(differences)
 
 
-def rate_job(job):
-    """Mean width and peak of the last three pulses once the port's coupling has settled."""
-    setup, rate, code = job
+def settled_periods(rate):
+    """Period and the number of periods the port's coupling needs to settle at a rate."""
     period = 1e-6 / rate
-    settle = math.ceil(SETTLE / period)
-    path = runner.simulate(setup, "benches/rate.sp", "rate.dat", code, f"rate{rate:g}_code{code}",
+    return period, math.ceil(SETTLE / period)
+
+
+def rate_pulses(setup, rate, code, tag):
+    """Mean width and peak of the last three pulses once the port's coupling has settled."""
+    period, settle = settled_periods(rate)
+    path = runner.simulate(setup, "benches/rate.sp", "rate.dat", code, tag,
                            extra=f".param period={period:.6g} triggers={settle + 3}\n"
                            + grid_lines(FIRST_EDGE, period, settle + 3))
     return trace_pulses(path, period, skip=settle)
 
 
+def burst_widths(setup, blocks, code, pulses, tag):
+    """Widths of a burst after an idle gap on the transistors and on the model at one code."""
+    from . import model
+
+    transistors = benches.burst_pulses(burst_trace(setup, pulses, code, tag=tag), pulses)
+    path = model.model_trace(setup, blocks, code, f"{tag}_model", period=1e-6 / BURST_MHZ,
+                             triggers=pulses, first=IDLE)
+    modelled = benches.burst_pulses(path, pulses)
+    return [pulse.width_ps for pulse in transistors], [pulse.width_ps for pulse in modelled]
+
+
+def rate_job(job):
+    setup, rate, code = job
+    return rate_pulses(setup, rate, code, f"rate{rate:g}_code{code}")
+
+
 def run_rates(setup, rates=RATES_MHZ, code=runner.MIDDLE_CODE, jobs=1):
     # Each rate writes its own deck, but ngspice's rate.dat is renamed after the run, so the
     # rates get folders of their own.
-    work = []
-    for rate in rates:
-        own = Setup()
-        own.__dict__.update(setup.__dict__)
-        own.folder = setup.folder / f"rate{rate:g}"
-        own.folder.mkdir(exist_ok=True)
-        (own.folder / ".spiceinit").write_text((setup.folder / ".spiceinit").read_text())
-        work.append((own, rate, code))
+    work = [(own_folder(setup, f"rate{rate:g}"), rate, code) for rate in rates]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         return dict(zip(rates, pool.map(rate_job, work)))
 
@@ -131,21 +144,12 @@ def record_job(job):
     blocks = model.block_text(cards, coupling, supply)
     setup = own_folder(record_setup(run_folder, "record"), str(item))
     if item == "burst":
-        transistors = benches.burst_pulses(
-            burst_trace(setup, RECORD_PULSES, code, tag="transistors"), RECORD_PULSES)
-        path = model.model_trace(setup, blocks, code, "model", period=1e-6 / BURST_MHZ,
-                                 triggers=RECORD_PULSES, first=IDLE)
-        modelled = benches.burst_pulses(path, RECORD_PULSES)
-        return ([pulse.width_ps for pulse in transistors],
-                [pulse.width_ps for pulse in modelled])
-    period = 1e-6 / item
-    settle = math.ceil(SETTLE / period)
-    path = runner.simulate(setup, "benches/rate.sp", "rate.dat", code, "transistors",
-                           extra=f".param period={period:.6g} triggers={settle + 3}\n"
-                           + grid_lines(FIRST_EDGE, period, settle + 3))
+        return burst_widths(setup, blocks, code, RECORD_PULSES, "transistors")
+    period, settle = settled_periods(item)
     path_model = model.model_trace(setup, blocks, code, "model", period=period,
                                    triggers=settle + 3)
-    return trace_pulses(path, period, skip=settle), trace_pulses(path_model, period, skip=settle)
+    return (rate_pulses(setup, item, code, "transistors"),
+            trace_pulses(path_model, period, skip=settle))
 
 
 def record(run_folders, rates=RATES_MHZ, jobs=1):
@@ -222,8 +226,7 @@ def main(argv=None):
     except MeasureError as error:
         print("error: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    runner.print_figures(figures)
     return 0
 
 

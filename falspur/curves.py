@@ -15,7 +15,7 @@ import numpy as np
 
 from . import runner, waves
 from .errors import MeasureError
-from .pulses import Pulse, measure_pulse, rising_edges
+from .pulses import Pulse, measure_pulse, trigger_edges
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 TEMPERATURES = (-40, -15, 10, 35, 60, 85)
@@ -81,11 +81,7 @@ def second_pulse(path):
     """The trace and the pulse around the second rising trigger edge of a width run."""
     data = waves.read(path, ["v(trigsrc)", "vdiff"])
     t = data["time"]
-    trigger = data["v(trigsrc)"]
-    top = float(np.max(trigger))
-    if top <= 0:
-        raise MeasureError(f"{path}: trigger never goes positive")
-    edges = rising_edges(t, trigger, top / 2)
+    edges = trigger_edges(path, t, data["v(trigsrc)"])
     if edges.size < 2:
         raise MeasureError(f"{path}: needs two rising trigger edges, has {edges.size}")
     edge = edges[1]

@@ -723,15 +723,9 @@ def burst_figures(setup, blocks, code):
 
     The model keeps the port's coupling and no other memory, so the spread of the transistors'
     width less the model's, pulse by pulse, is the memory inside the circuit."""
-    from . import benches, burst
+    from . import burst
 
-    transistors = benches.burst_pulses(burst.burst_trace(setup, code=code, tag="burst"),
-                                       burst.PULSES)
-    path = model_trace(setup, blocks, code, "burst_model", period=1e-6 / burst.BURST_MHZ,
-                       triggers=burst.PULSES, first=burst.IDLE)
-    modelled = benches.burst_pulses(path, burst.PULSES)
-    widths = [pulse.width_ps for pulse in transistors]
-    model_widths = [pulse.width_ps for pulse in modelled]
+    widths, model_widths = burst.burst_widths(setup, blocks, code, burst.PULSES, "burst")
     return [
         ("burst_memory_ps", burst.memory(widths, model_widths)),
         ("burst_spread_ps", max(widths) - min(widths)),

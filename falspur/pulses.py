@@ -79,19 +79,23 @@ def _fit_peak(t, d, top):
     return t[top], d[top]
 
 
+def _baseline(t, v, t_edge, lookback, where):
+    """Median of the trace over the lookback before a trigger edge."""
+    if t_edge - lookback < t[0]:
+        raise MeasureError(f"{where}: less than {lookback * 1e9:g} ns of trace before it")
+    before = (t >= t_edge - lookback) & (t <= t_edge)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"{where}: too few samples for a baseline")
+    return np.median(v[before])
+
+
 def measure_pulse(t, v, t_edge, window=WINDOW, lookback=LOOKBACK, minimum=MINIMUM):
     """Width, peak and delay of the pulse that follows a trigger edge."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     where = f"edge at {t_edge * 1e9:.4f} ns"
 
-    # baseline
-    if t_edge - lookback < t[0]:
-        raise MeasureError(f"{where}: less than {lookback * 1e9:g} ns of trace before it")
-    before = (t >= t_edge - lookback) & (t <= t_edge)
-    if np.count_nonzero(before) < 2:
-        raise MeasureError(f"{where}: too few samples for a baseline")
-    baseline = np.median(v[before])
+    baseline = _baseline(t, v, t_edge, lookback, where)
 
     # extremum in the window
     first = np.searchsorted(t, t_edge, side="left")
@@ -152,12 +156,7 @@ def pulse_edges(t, v, t_edge, window=WINDOW, lookback=LOOKBACK, minimum=MINIMUM)
     Both edges are taken between the baseline before the edge and the pulse's peak."""
     where = f"edge at {t_edge * 1e9:.4f} ns"
     t, v = _checked(t, v, where)
-    if t_edge - lookback < t[0]:
-        raise MeasureError(f"{where}: less than {lookback * 1e9:g} ns of trace before it")
-    before = (t >= t_edge - lookback) & (t <= t_edge)
-    if np.count_nonzero(before) < 2:
-        raise MeasureError(f"{where}: too few samples for a baseline")
-    baseline = np.median(v[before])
+    baseline = _baseline(t, v, t_edge, lookback, where)
 
     inside = (t >= t_edge) & (t <= t_edge + window)
     if np.count_nonzero(inside) < 3:
@@ -276,3 +275,11 @@ def time_mean(t, v, t0, t1):
     times, values = _span(t, v, t0, t1)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t1 - t0))
+
+
+def trigger_edges(path, t, trigger):
+    """Rising edges of a trigger trace at half its top level."""
+    top = float(np.max(trigger))
+    if top <= 0:
+        raise MeasureError(f"{path}: trigger never goes positive")
+    return rising_edges(t, trigger, top / 2)

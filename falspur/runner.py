@@ -261,6 +261,12 @@ RUNS = {"trim": trim, "mismatch": mismatch, "train": trained("train"),
         "ripple": trained("ripple"), "model": model}
 
 
+def print_figures(figures):
+    """One 'name = number' line a figure, as signoff reads a command bench."""
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) != 1 or args[0] not in RUNS:
@@ -271,8 +277,7 @@ def main(argv=None):
     except MeasureError as error:
         print("error: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

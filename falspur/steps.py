@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import runner, waves
 from .errors import MeasureError
-from .pulses import rising_edges
+from .pulses import trigger_edges
 
 WINDOW = 1.5e-9
 RUSAGE = {
@@ -47,11 +47,7 @@ def rusage(log):
 def figures(path, log, window=WINDOW):
     data = waves.read(path, ["v(trigsrc)"])
     t = data["time"]
-    trigger = data["v(trigsrc)"]
-    top = float(np.max(trigger))
-    if top <= 0:
-        raise MeasureError(f"{path}: trigger never goes positive")
-    edges = rising_edges(t, trigger, top / 2)
+    edges = trigger_edges(path, t, data["v(trigsrc)"])
     if edges.size == 0:
         raise MeasureError(f"{path}: no rising trigger edge")
 
@@ -85,8 +81,7 @@ def main(argv=None):
     except (MeasureError, ValueError) as error:
         print("error: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
-    for name, value in found:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    runner.print_figures(found)
     return 0
 
 
