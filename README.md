@@ -136,8 +136,9 @@ simulation took more than 3.1 CPU minutes. Restricted to two cores (`taskset -c 
 d9c0f52 on a clean clone took 39 min 3 s of wall time and 72.0 CPU minutes, with the same
 figures. The last CI run, of commit e819efa in a fresh clone with an empty HOME and nothing
 beside it, took 15 min 24 s of wall time and 80.3 CPU minutes (user 78.8, sys 1.5) on 8 cores,
-against the 150 allowed, and printed the same figures, so the lock comparison was not applicable
-there.
+against the 150 allowed, and printed the same figures. With no lock beside that clone, signoff
+marked its lock check not applicable, and `signoff lock` in the project's own tree reads
+`LOCK PASS`.
 
 | bench | ngspice runs | CPU minutes | longest run (CPU minutes) |
 |---|---|---|---|
