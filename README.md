@@ -45,7 +45,7 @@ worst corner is given for each row.
 | phase_margin (codes 0, 4, 7) | at least 55 deg | 83.3 deg | ff_cold | met |
 | function_typical | 16 pulses at tt | 16 | tt | met |
 | function | 16 pulses | 16 | every corner | met |
-| startup | at most 1000 ns | 87.1 ns | tt | met |
+| startup | at most 1000 ns | 87.1 ns | tt | met, from 90% of a 1 us ramp of the supply and IBIAS to the replica swing (VDD - REP) within 5% of its final value, TRIG low |
 | model_agreement | at most 10% | 2.56% | ff_cold | met, model against the extracted blocks |
 | width_untrimmed (stretch) | 200 to 300 ps | 219.4 to 271.9 ps | ff_cold, ss_hot | met |
 | bandwidth (stretch) | at least 2.5 GHz | 2.41 GHz | ff_cold | missed at tt (2.47), ss_hot (2.43) and ff_cold, met at ss_cold (2.59), from the model at the code nearest 250 ps, pending |

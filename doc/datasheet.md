@@ -76,7 +76,7 @@ corner of each.
 | ripple delay shift, 20 mV at 47 MHz | 2.37 ps | 3.80 ps (ss_hot) | at most 10 ps | extracted, ripple bench |
 | power | 12.5 mW | | at most 16 mW at tt | extracted, train bench |
 | replica loop phase margin, codes 0, 4, 7 | 85.7 deg | 83.3 deg (ff_cold) | at least 55 deg | schematic, loop bench |
-| start-up | 87.1 ns | 87.1 ns (tt) | at most 1000 ns | extracted, startup bench |
+| start-up, from 90% of a 1 us ramp of the supply and IBIAS to the replica swing (VDD - REP) within 5% of its final value, TRIG low | 87.1 ns | 87.1 ns (tt) | at most 1000 ns | extracted, startup bench |
 | width at the middle code, before trim | 245.1 ps | 219.4 ps (ff_cold) to 271.9 ps (ss_hot) | 250 ps +- 20% (stretch) | extracted, trim bench |
 | model against transistors, width | 2.12% | 2.56% (ff_cold) | at most 10% | model and extracted, model bench |
 | model against transistors, peak | 0.02% | 1.57% (ss_cold) | at most 10% (project row) | model and extracted, model bench |
@@ -92,10 +92,14 @@ The jitter figure is the stationary noise of the line held at its balanced point
 the slope of its output crossing, because ngspice has no periodic noise analysis. The same runs
 give 0.18 to 0.23 ps rms for one stage on its own.
 
+After a supply ramp faster than the start-up bench's 1 us, VP has to slew down from VDD, so the
+first pulses are missing or too wide for longer than the start-up figure (replica bias notes,
+Start-up).
+
 ## Trim procedure
 
 The width falls as the code rises, roughly as the tail current to the power 0.7, that is as
-(7 + code)^-0.7. For each part:
+(7 + code)^-0.7. Run the procedure at 1.2 V and 27 C. For each part:
 
 1. Set the middle code (TRIM2 high, TRIM1 and TRIM0 low) and measure the width at half peak.
 2. Scale that width by ((7 + 4) / (7 + code))^0.7 for every code, and measure the code whose
@@ -106,14 +110,19 @@ The width falls as the code rises, roughly as the tail current to the power 0.7,
    while it lies on the same side.
 4. Keep the measured code whose width lies nearest 250 ps, the lower code on a tie.
 
-For example, a middle width of 219.4 ps (ff_cold) scales to 252.5 ps at code 2, and code 2 then
-measures 248.9 ps. The law puts code 3 17.9 ps lower, so code 3 cannot be nearer and is not
-measured.
+For example, a middle width of 219.4 ps (the trim bench at ff_cold) scales to 252.5 ps at
+code 2, and code 2 then measures 248.9 ps. The law puts code 3 17.9 ps lower, so code 3 cannot be
+nearer and is not measured.
 
-The trim bench runs exactly this search with two triggers a code. In the CI run of d05d824 it
-selects code 4 at tt, 5 at ss_hot, 2 at ff_cold and 5 at ss_cold. The width at every code and
-corner below comes from `make model-records` on commit cb2ff6f, the transistor width from a
-run at each code, four triggers with the first left out.
+The code is a static pin, so the width then follows supply and temperature, and a code found at
+one end of their ranges fails the 220 to 280 ps range at the other end (too wide at 1.08 V and
+85 C after a trim at 1.32 V and -40 C, and too narrow the other way round).
+
+The trim bench runs exactly this search with two triggers a code, at each corner's own supply and
+temperature, where the pulse-width row is judged. In the CI run of d05d824 it selects code 4 at
+tt, 5 at ss_hot, 2 at ff_cold and 5 at ss_cold. The width at every code and corner below comes
+from `make model-records` on commit cb2ff6f, the transistor width from a run at each code, four
+triggers with the first left out.
 
 | code | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss_cold (ps) |
 |---|---|---|---|---|
