@@ -134,8 +134,8 @@ CPU time of each bench in that run, summed over its corners and samples. It was 
 fits, layout, extraction and checks make up most of the remaining 7.5 minutes. No single
 simulation took more than 3.1 CPU minutes. Restricted to two cores (`taskset -c 0,1`), the CI run of commit
 d9c0f52 on a clean clone took 39 min 3 s of wall time and 72.0 CPU minutes, with the same
-figures. The last CI run, of commit e819efa in a fresh clone with an empty HOME and nothing
-beside it, took 15 min 24 s of wall time and 80.3 CPU minutes (user 78.8, sys 1.5) on 8 cores,
+figures. The last CI run, of commit afec8c0 in a fresh clone with an empty HOME and nothing
+beside it, took 15 min 48 s of wall time and 77.4 CPU minutes (user 75.8, sys 1.5) on 8 cores,
 against the 150 allowed, and printed the same figures. With no lock beside that clone, signoff
 marked its lock check not applicable, and `signoff lock` in the project's own tree reads
 `LOCK PASS`.
